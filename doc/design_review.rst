@@ -68,8 +68,11 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
      - Kind models has no DRC or LVS, so the drawn array and its layout fault need a
        configuration of kind analog with locked limits.
      - medium
-     - The array's configuration comes with its layout.
-     - Not built yet. The array layout is on the pending list.
+     - ``signoff/leed_array.toml`` (kind analog) holds the drawn array with the locked row
+       ``array_dnl`` and the faults ``array_pitch`` and ``array_swapped_cells``.
+     - drc, lvs, pex, row ``array_dnl`` and both faults in ``signoff run
+       signoff/leed_array.toml``. The extracted array gives |DNL| of 0.086 to 0.141 LSB over the
+       corners and both seeds.
    * - 8
      - An exact 1 MHz tone at 10 MS/s repeats every 10 samples, so the SFDR row would measure
        the quantiser.
@@ -103,7 +106,8 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
      - high
      - The drawn array must be read back, cell coordinates against the T[k] nets, and checked
        against the tour table, with two swapped cells as its planted fault.
-     - Not built yet. The check is on the pending list with the array layout.
+     - ``leed/tour_check.py`` in ``make test`` (``make tourcheck`` and its pytest cases) and
+       the fault ``array_swapped_cells`` in ``signoff run signoff/leed_array.toml``.
    * - 13
      - With VDDA up first and VCM still at 0 V, the CMFB can drive both outputs low, turn the
        input pair off through Rf and hold the outputs low once VCM arrives.
@@ -116,3 +120,34 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
      - Own row ``start_up_late`` and row ``start_up`` at every corner in ``signoff run``
        (powerup bench). ``signoff sim ... powerup`` gives 1.3, 11.4 and 8.1 mV at tt, ss
        and ff.
+   * - 14
+     - With the two mismatch seeds the output common mode sat up to 40 mV from VCM (0.866 V at
+       tt, 0.926 V at ss), so a trimmed output at 0.39 or 1.41 V came that much nearer its rail.
+     - high
+     - The fold sources' spread against a single CMFB diode unit set the error, because the
+       CMFB needs dI / (Gm k) of input to null it. The mirror is now one to one with seven
+       larger units on each side (``doc/notes/leed_ota.md``).
+     - Own row ``output_common_mode`` (codes 0, 128 and 255, both seeds, every corner, at most
+       20 mV) in ``signoff run``, and ``make mc`` over 100 seeds at tt and ss.
+   * - 15
+     - The CMFB fix raises the common-mode loop gain or loads the sense node, and the
+       common-mode phase margin at ff had only 3° to spare.
+     - medium
+     - Rdeg and the pair were sized for the same crossover, and the sense capacitors grew to
+       8x8 µm. The margin at ff went from 48.0° to 50.3°.
+     - Row ``cm_phase_margin`` at every corner in ``signoff run`` (loop bench), and the
+       crossings in ``doc/notes/crossings.md``.
+   * - 16
+     - The VBP settling time after IREF arrives was quoted from a scratch run that was not kept.
+     - low
+     - The powerup bench prints ``vbp_settle_us`` from its late-reference run.
+     - Figure ``powerup.vbp_settle_us`` at every corner in ``signoff run``. 4.1 µs at tt
+       (``signoff sim signoff/leed.toml powerup --corner tt_27C_1v80``, schematic).
+   * - 17
+     - A part trimmed at 27 °C drifts by +9.7 % at 125 °C and −3.2 % at −40 °C with the
+       bench's ideal IREF, mostly from the body tempco of res_high_po in Rf.
+     - medium
+     - No change to the circuit. An IREF made from a res_high_po cancels the tempco, which the
+       trim bench shows with a second, poly-referenced IREF (``doc/notes/full_scale_drift.md``).
+     - Figure ``trim.drift_polyref_pct`` beside ``trim.drift_pct`` at every corner in
+       ``signoff run`` (trim bench).

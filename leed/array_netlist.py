@@ -36,15 +36,30 @@ def diode(piece):
     return lines + [device(f"xc{piece}", "VBP", "VCASP", f"s{piece}", CASCODE)]
 
 
+def dummy(place):
+    lines = [device(f"xu{place}_{n}", "VDDA", "VDDA", "VDDA", UNIT) for n in range(1, UNITS + 1)]
+    return lines + [device(f"x{kind}{place}", "VDDA", "VDDA", "VDDA", model)
+                    for kind, model in (("c", CASCODE), ("p", SWITCH), ("n", SWITCH))]
+
+
+def ring(size):
+    """Positions of the dummy ring around a size x size array, counted from 0 at the top left."""
+    last = size + 1
+    corners = {(0, 0), (0, last), (last, 0), (last, last)}
+    return [(r, c) for r in range(last + 1) for c in range(last + 1)
+            if (r in (0, last) or c in (0, last)) and (r, c) not in corners]
+
+
 def netlist(rows):
-    ports = ["VDDA", "VBP", "VCASP", "SUMP", "SUMN", *(f"T{k}" for k in range(1, 64)),
+    ports = ["VDDA", "VSS", "VBP", "VCASP", "SUMP", "SUMN", *(f"T{k}" for k in range(1, 64)),
              *(f"TB{k}" for k in range(1, 64)), "B0", "B1", "BB0", "BB1"]
     text = ["* leed_array: written by leed/array_netlist.py from design/tour.txt, do not edit",
             "* Each position holds four 0.2 uA pfet_01v8 units (W/L 1.4/7, WL 9.8 um2 for 2 % matching,",
             "* |Vgs| 1.15 V at tt), one lvt cascode (W/L 2/1, keeps VCASP above 0.25 V at ss -40 C)",
             "* and a W/L 1/0.15 switch pair whose drains add little to the summing nodes.",
-            "", ".subckt leed_array " + " ".join(ports[:5])]
-    text += ["+ " + " ".join(ports[n:n + 16]) for n in range(5, len(ports), 16)]
+            "* VSS only ties the substrate ring of the layout.",
+            "", ".subckt leed_array " + " ".join(ports[:6])]
+    text += ["+ " + " ".join(ports[n:n + 16]) for n in range(6, len(ports), 16)]
     for r, row in enumerate(rows, 1):
         for c, number in enumerate(row, 1):
             place = f"r{r}c{c}"
@@ -58,6 +73,9 @@ def netlist(rows):
     text.append("* VBP diode, one piece at each corner of the dummy ring")
     for piece in range(1, DIODE_PIECES + 1):
         text += diode(f"dio{piece}")
+    text.append("* dummy ring, every terminal on VDDA")
+    for r, c in ring(len(rows)):
+        text += dummy(f"r{r}c{c}")
     text += [".ends leed_array", ""]
     return "\n".join(text)
 

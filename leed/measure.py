@@ -137,22 +137,26 @@ def average_power(time, power, start, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["static", "tran"])
+    parser.add_argument("bench", choices=["static", "array", "tran"])
     parser.add_argument("data", type=Path)
     parser.add_argument("--start", type=float, default=0.0, help="first clock edge of the sequence, s")
     parser.add_argument("--vddd", type=float, help="logic supply, V")
-    parser.add_argument("--hold", type=float, help="static: time for which each code is held, s")
+    parser.add_argument("--hold", type=float, help="static and array: time for which each code is held, s")
     args = parser.parse_args(argv)
     try:
-        if args.bench == "static":
+        if args.bench in ("static", "array"):
             if args.hold is None:
-                raise MeasureError("the static bench needs --hold")
-            time, (outp, outn) = read_columns(args.data, 2)
-            codes, differential = held_codes(time, outp - outn, args.hold)
+                raise MeasureError(f"the {args.bench} bench needs --hold")
+            # static: V(OUTP), V(OUTN); array: the currents into SUMP and SUMN
+            time, (rising, falling) = read_columns(args.data, 2)
+            codes, differential = held_codes(time, rising - falling, args.hold)
             inl, dnl, lsb = linearity(codes, differential)
             print(f"inl_lsb = {np.abs(inl).max():.6g}")
             print(f"dnl_lsb = {np.abs(dnl).max():.6g}")
-            print(f"lsb_mv = {lsb * 1e3:.6g}")
+            if args.bench == "static":
+                print(f"lsb_mv = {lsb * 1e3:.6g}")
+            else:
+                print(f"lsb_na = {lsb * 1e9:.6g}")
         else:
             if args.vddd is None:
                 raise MeasureError("the transient needs --vddd")

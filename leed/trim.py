@@ -12,6 +12,7 @@ TRIM_CODES = 32
 MIDDLE = 16
 GAIN_CODES = (64, 191)   # the range is taken from the gain between these, away from the rails
 TRIM_TEMP = 27.0         # C, where production trims
+REFERENCES = ("ideal", "poly")
 
 # ngspice lines that void a measurement
 FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|iteration limit|singular matrix|timestep too small|"
@@ -35,7 +36,16 @@ def deck(header, netlist, root):
              "",
              "* SUPPLY AND REFERENCES",
              "vdda VDDA 0 {vdd}",
-             "iref VDDA IREF 10u",
+             "iref VDDA IREF dc 10u",
+             "",
+             "* POLY-REFERENCED IREF",
+             "* An SoC reference forces a fixed voltage across a res_high_po and mirrors its current",
+             "* into IREF. About 120 kOhm for 10 uA at 27 C; the trim takes up the difference.",
+             "vbg bg 0 1.2",
+             "xrbg bg bgr 0 sky130_fd_pr__res_high_po w=1.41 l=513",
+             "vbgsense bgr 0 0",
+             "firef VDDA IREF vbgsense 0",
+             "",
              "vvcm vcm_drive 0 0.9",
              "rvcm vcm_drive VCM 1k",
              "",
@@ -155,7 +165,7 @@ class Tester:
     """One ngspice session in pipe mode, so that the part keeps its mismatch through the whole trim."""
 
     def __init__(self, deck_path, log_path, vddd):
-        self.vddd, self.temp, self.tables = vddd, None, {}
+        self.vddd, self.temp, self.reference, self.tables = vddd, None, "ideal", {}
         self.log = open(log_path, "w")
         environment = os.environ | {"OMP_NUM_THREADS": "1"}
         self.process = subprocess.Popen(["ngspice", "-p", str(deck_path)], cwd=deck_path.parent, env=environment,
@@ -176,16 +186,20 @@ class Tester:
             raise TrimError(f"ngspice ended unexpectedly; see {self.log.name}")
         return answer
 
-    def at(self, temp):
-        self.temp = temp
-        self.tables.setdefault(temp, {})
+    def at(self, temp, reference="ideal"):
+        if reference not in REFERENCES:
+            raise TrimError(f"no reference {reference}")
+        self.temp, self.reference = temp, reference
+        self.tables.setdefault((temp, reference), {})
         return self
 
     def measure(self, trim, code):
-        table = self.tables[self.temp]
+        table = self.tables[self.temp, self.reference]
         if (trim, code) not in table:
-            sources = "\n".join(f"alter v{name} dc={level:g}" for name, level in levels(trim, code, self.vddd).items())
-            self.log.write(f"* trim {trim}, code {code}, {self.temp:g} C\n")
+            poly = self.reference == "poly"
+            sources = "\n".join([f"alter iref dc={0 if poly else 10e-6:g}", f"alter firef gain={int(poly)}"]
+                                 + [f"alter v{name} dc={level:g}" for name, level in levels(trim, code, self.vddd).items()])
+            self.log.write(f"* trim {trim}, code {code}, {self.temp:g} C, {self.reference} IREF\n")
             answer = self.ask(f"option temp={self.temp:g}\n{sources}\nop\nprint v(outp) v(outn)")
             try:
                 table[trim, code] = parse(answer, self.temp)
@@ -196,7 +210,7 @@ class Tester:
     def full_scale(self, trim):
         self.measure(trim, 0)
         self.measure(trim, 255)
-        return full_scale(self.tables[self.temp], trim)
+        return full_scale(self.tables[self.temp, self.reference], trim)
 
     def close(self):
         if self.process.poll() is None:
@@ -208,26 +222,30 @@ class Tester:
 
 # REPORT
 
-def report(tables, temp, chosen, chosen_cold, folder):
+def report(tables, temp, chosen, chosen_cold, chosen_poly, folder):
     """Print the figures and the measured full scales, and write the residual log."""
-    table = tables[temp]
+    table = tables[temp, "ideal"]
     low, high = trim_range(table)
     figures = {"fs_err_pct": percent(full_scale(table, chosen), TARGET),
                "range_lo_pct": low,
                "range_hi_pct": high,
                "untrimmed_pct": percent(full_scale(table, MIDDLE), TARGET),
-               "drift_pct": percent(full_scale(table, chosen_cold), TARGET)}
+               "drift_pct": percent(full_scale(table, chosen_cold), TARGET),
+               "drift_polyref_pct": percent(full_scale(tables[temp, "poly"], chosen_poly), TARGET)}
     log = [f"target {TARGET} V differential, trimmed at {TRIM_TEMP:g} C, measured at {temp:g} C"]
-    for at in sorted(tables):
-        for trim in sorted({trim for trim, _ in tables[at]}):
-            words = [f"{at:g} C trim {trim:2d}"]
-            if {(trim, 0), (trim, 255)} <= tables[at].keys():
-                words.append(f"full scale {full_scale(tables[at], trim):.5f} V")
-            if {(trim, code) for code in GAIN_CODES} <= tables[at].keys():
-                words.append(f"from the gain {estimated_full_scale(tables[at], trim):.5f} V")
+    for at, reference in sorted(tables):
+        measured = tables[at, reference]
+        for trim in sorted({trim for trim, _ in measured}):
+            words = [f"{at:g} C {reference} IREF trim {trim:2d}"]
+            if {(trim, 0), (trim, 255)} <= measured.keys():
+                words.append(f"full scale {full_scale(measured, trim):.5f} V")
+            if {(trim, code) for code in GAIN_CODES} <= measured.keys():
+                words.append(f"from the gain {estimated_full_scale(measured, trim):.5f} V")
             log.append("  ".join(words))
     log += [f"chosen trim code {chosen} at {temp:g} C, residual {figures['fs_err_pct']:+.3f} %",
-            f"chosen trim code {chosen_cold} at {TRIM_TEMP:g} C, residual at {temp:g} C {figures['drift_pct']:+.3f} %"]
+            f"chosen trim code {chosen_cold} at {TRIM_TEMP:g} C, residual at {temp:g} C {figures['drift_pct']:+.3f} %",
+            f"poly-referenced IREF: chosen trim code {chosen_poly} at {TRIM_TEMP:g} C, "
+            f"residual at {temp:g} C {figures['drift_polyref_pct']:+.3f} %"]
     (folder / "trim.log").write_text("\n".join(log) + "\n")
     print("\n".join(log))
     for name, value in figures.items():
@@ -257,11 +275,15 @@ def main():
                     tester.measure(trim, code)
             tester.full_scale(MIDDLE)
             tester.full_scale(chosen_cold)
-            if not estimated_full_scale(tester.tables[temp], TRIM_CODES - 1) > estimated_full_scale(tester.tables[temp], 0):
+            if not estimated_full_scale(tester.tables[temp, "ideal"], TRIM_CODES - 1) > estimated_full_scale(tester.tables[temp, "ideal"], 0):
                 raise TrimError("the full scale does not rise with the trim code, so the search does not hold")
+
+            # SAME PART ON A POLY-REFERENCED IREF
+            chosen_poly = search(tester.at(TRIM_TEMP, "poly").full_scale)
+            tester.at(temp, "poly").full_scale(chosen_poly)
         finally:
             tester.close()
-        report(tester.tables, temp, chosen, chosen_cold, folder)
+        report(tester.tables, temp, chosen, chosen_cold, chosen_poly, folder)
     except (TrimError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

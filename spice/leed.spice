@@ -12,15 +12,16 @@
 + BB0 BB1
 
 xbias VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VCASP VBN VBNC IBO leed_bias
-xarray VDDA VBP VCASP SUMP SUMN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18 TB19 TB20 TB21 TB22 TB23 TB24 TB25 TB26 TB27 TB28 TB29 TB30 TB31 TB32 TB33 TB34 TB35 TB36 TB37 TB38 TB39 TB40 TB41 TB42 TB43 TB44 TB45 TB46 TB47 TB48 TB49 TB50 TB51 TB52 TB53 TB54 TB55 TB56 TB57 TB58 TB59 TB60 TB61 TB62 TB63 B0 B1 BB0 BB1 leed_array
+xarray VDDA VSS VBP VCASP SUMP SUMN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18 TB19 TB20 TB21 TB22 TB23 TB24 TB25 TB26 TB27 TB28 TB29 TB30 TB31 TB32 TB33 TB34 TB35 TB36 TB37 TB38 TB39 TB40 TB41 TB42 TB43 TB44 TB45 TB46 TB47 TB48 TB49 TB50 TB51 TB52 TB53 TB54 TB55 TB56 TB57 TB58 TB59 TB60 TB61 TB62 TB63 B0 B1 BB0 BB1 leed_array
 xsink SUMP SUMN VBN VBNC VSS leed_sink
 xtia VDDA VSS SUMP SUMN OUTP OUTN VCM IBO leed_tia
 
 * WIRE LOADS
-cw_sump SUMP VSS 40f   $ 350 um of met2, array bus to the TIA
-cw_sumn SUMN VSS 40f   $ 350 um of met2
-cw_vbp VBP VSS 60f     $ 600 um of met1 grid over the array
-cw_vcasp VCASP VSS 60f $ 600 um of met1 grid over the array
+* The array's own wiring comes from its extraction. These are the runs beside it.
+cw_sump SUMP VSS 10f   $ 100 um of met3, array tree root to the TIA
+cw_sumn SUMN VSS 10f   $ 100 um of met3
+cw_vbp VBP VSS 10f     $ 100 um of met2, bias to the array edge
+cw_vcasp VCASP VSS 10f $ 100 um of met2
 cw_vbn VBN VSS 20f     $ 200 um, bias to sinks
 cw_vbnc VBNC VSS 20f   $ 200 um
 cw_ibo IBO VSS 20f     $ 200 um, bias to OTA

@@ -158,7 +158,7 @@ rb1 0 B1 1k
 
 * BIAS, ARRAY AND SINKS
 xbias VDDA 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VCASP VBN VBNC IBO leed_bias
-xarray VDDA VBP VCASP SUMP SUMN
+xarray VDDA 0 VBP VCASP SUMP SUMN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
 + T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32
 + T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48

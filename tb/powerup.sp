@@ -61,7 +61,7 @@ cloadn OUTN 0 2p
 
 .control
 * Both runs print vcm_err_mv and fs_v, so the row holds the worse; the late run also prints its own.
-save v(outp) v(outn) v(vcm)
+save v(outp) v(outn) v(vcm) v(xdac.xcore.vbp)
 foreach late 0 1
 alterparam late=$late
 reset
@@ -93,6 +93,13 @@ let is_late = $late
 if is_late > 0
 let late_vcm_err_mv = vcm_err_mv
 print late_vcm_err_mv
+* VBP falls from near VDDA once IREF arrives at 1.1 us; settled means within 2 mV of its
+* value at 6.9 us, about 1 % of a cell's current.
+meas tran vbp_final find v(xdac.xcore.vbp) at=6.9u
+let vbp_band = vbp_final + 2m
+meas tran vbp_settled when v(xdac.xcore.vbp)=$&vbp_band fall=last
+let vbp_settle_us = (vbp_settled - 1.1u)*1e6
+print vbp_settle_us
 end
 end
 .endc

@@ -131,9 +131,9 @@ cloadn OUTN 0 2p
 
 .control
 * tstep is the hold of .param hold: linearize puts code k at index k.
-save v(outp) v(outn) v(vdda) v(xdac.vbp) v(xdac.vcasp) v(xdac.xarray.sr1c1) v(xdac.xarray.dr1c1) v(xdac.sump) v(xdac.sumn)
+save v(outp) v(outn) v(vcm) v(vdda) v(xdac.vbp) v(xdac.vcasp) v(xdac.xarray.sr1c1) v(xdac.xarray.dr1c1) v(xdac.sump) v(xdac.sumn)
 tran 250n 64u 0 20n
-linearize v(outp) v(outn) v(vdda) v(xdac.vbp) v(xdac.vcasp) v(xdac.xarray.sr1c1) v(xdac.xarray.dr1c1) v(xdac.sump) v(xdac.sumn)
+linearize v(outp) v(outn) v(vcm) v(vdda) v(xdac.vbp) v(xdac.vcasp) v(xdac.xarray.sr1c1) v(xdac.xarray.dr1c1) v(xdac.sump) v(xdac.sumn)
 wrdata static.dat v(outp) v(outn)
 * OPERATING POINT AT FULL SCALE
 let vbp_v = v(xdac.vbp)[255]
@@ -143,6 +143,14 @@ let cascode_vds_v = v(xdac.xarray.sr1c1)[255] - v(xdac.xarray.dr1c1)[255]
 let sum_cm_v = (v(xdac.sump)[255] + v(xdac.sumn)[255])/2
 let out_cm_v = (v(outp)[255] + v(outn)[255])/2
 print vbp_v vcasp_v unit_vds_v cascode_vds_v sum_cm_v out_cm_v
+
+* OUTPUT COMMON MODE AT CODES 0, 128 AND 255
+let cm_err = vector(3)
+let cm_err[0] = abs((v(outp)[0] + v(outn)[0])/2 - v(vcm)[0])
+let cm_err[1] = abs((v(outp)[128] + v(outn)[128])/2 - v(vcm)[128])
+let cm_err[2] = abs((v(outp)[255] + v(outn)[255])/2 - v(vcm)[255])
+let out_cm_err_mv = 1000*vecmax(cm_err)
+print out_cm_err_mv
 
 * BIAS AT TRIM 31
 alterparam upper=1

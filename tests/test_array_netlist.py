@@ -33,3 +33,17 @@ def test_unit_count():
     assert len(units) == 63 * 4 + 3 + 16
     assert " m=" not in text and "mult" not in text
 
+
+def test_dummy_ring():
+    text = array_netlist.netlist(tour.read())
+    tied = re.findall(r"(?m)^x(\w)(r\d+c\d+)\S* VDDA VDDA VDDA VDDA ", text)
+    places = {place for _, place in tied}
+    assert len(places) == 32 + 1  # the ring without its corners, and the binary slot's dummy unit
+    assert all(place[1] in "09" or place[-1] in "09" for place in places - {"r3c8"})
+    assert len(tied) == 32 * (4 + 3) + 1
+    assert len(re.findall(r"(?m)^x", text)) == 63 * 7 + 10 + 4 * 5 + 32 * 7
+
+
+def test_ports_start_with_the_supplies():
+    text = array_netlist.netlist(tour.read())
+    assert re.search(r"(?m)^\.subckt leed_array VDDA VSS VBP VCASP SUMP SUMN$", text)

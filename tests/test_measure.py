@@ -155,3 +155,28 @@ def test_static_without_a_hold_fails(tmp_path, capsys):
     path.write_text("0 1 0 1\n")
     assert measure.main(["static", str(path)]) == 1
     assert "--hold" in capsys.readouterr().err
+
+
+def test_array_command_reads_currents(tmp_path, capsys):
+    # Held summing-node currents: 0.2 uA a code steered from SUMN to SUMP, one code a quarter LSB long.
+    codes = np.minimum(np.arange(257), 255)
+    sump = 0.2e-6 * codes
+    sump[100:] += 0.05e-6
+    sumn = 51e-6 - 0.2e-6 * codes
+    time = np.arange(257) * 100e-9
+    path = tmp_path / "array.dat"
+    np.savetxt(path, np.column_stack([time, sump, time, sumn]))
+    assert measure.main(["array", str(path), "--hold", "100e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    lsb = (2 * 0.2e-6 * 255 + 0.05e-6) / 255
+    assert float(printed["lsb_na"]) == pytest.approx(lsb * 1e9, rel=1e-4)
+    assert float(printed["dnl_lsb"]) == pytest.approx(0.4e-6 / lsb + 0.05e-6 / lsb - 1, abs=1e-3)
+
+
+def test_array_with_currents_swapped_fails(tmp_path, capsys):
+    codes = np.minimum(np.arange(257), 255)
+    time = np.arange(257) * 100e-9
+    path = tmp_path / "array.dat"
+    np.savetxt(path, np.column_stack([time, 51e-6 - 0.2e-6 * codes, time, 0.2e-6 * codes]))
+    assert measure.main(["array", str(path), "--hold", "100e-9"]) == 1
+    assert "falls" in capsys.readouterr().err

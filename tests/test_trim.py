@@ -164,3 +164,23 @@ def test_main_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     assert trim.main() == 1
     assert "header.spice: no such file" in capsys.readouterr().err
+
+
+# POLY-REFERENCED IREF
+
+def test_deck_holds_both_references_with_the_poly_one_off():
+    text = trim.deck("/h.spice", "/c.spice", "/root")
+    assert "iref VDDA IREF dc 10u" in text
+    assert "firef VDDA IREF vbgsense 0" in text and "sky130_fd_pr__res_high_po" in text
+
+
+def test_report_gives_each_reference_its_own_drift(tmp_path, capsys):
+    # Trimmed at 27 C on each reference, the hot part gains 10 % on the ideal IREF and 2 % on the poly one.
+    tables = {(27.0, "ideal"): linear_part(), (125.0, "ideal"): linear_part(offset=1.68 * 1.1, step=STEP * 1.1),
+              (27.0, "poly"): linear_part(offset=1.5), (125.0, "poly"): linear_part(offset=1.5 * 1.02, step=STEP * 1.02)}
+    chosen_cold, chosen_poly = 12, 18
+    trim.report(tables, 125.0, 5, chosen_cold, chosen_poly, tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["drift_pct"]) == pytest.approx(((1.68 + STEP * 12) * 1.1 / 2.04 - 1) * 100, abs=1e-3)
+    assert float(printed["drift_polyref_pct"]) == pytest.approx(((1.5 + STEP * 18) * 1.02 / 2.04 - 1) * 100, abs=1e-3)
+    assert "poly IREF trim 18" in (tmp_path / "trim.log").read_text()

@@ -102,7 +102,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 
 | Command | What it does |
 |---|---|
-| `make all` | writes the array netlist from the tour table and synthesises the logic to kit cells |
+| `make all` | writes the array netlist from the tour table, draws the array in Magic (`make layout`) and synthesises the logic to kit cells |
 | `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
 | `make run` | simulates the whole DAC at the typical corner and prints every figure |
 
@@ -117,6 +117,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `rtl/` | `leed_logic.sv` |
 | `tb/` | ngspice benches |
 | `leed/` | tour reader, array netlist generator, measurement and trim code |
+| `layout/` | Magic script that draws `leed_array`, and the script of its plot |
 | `flow/` | Yosys synthesis script and its make rules |
 | `signoff/` | `leed.limits.toml` (the specification's limits), `leed.toml`, `pending` |
 | `tests/` | pytest and its cases |

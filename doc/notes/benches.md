@@ -7,12 +7,13 @@ and trim lines) or 100 Ohm (clock, reset and code) with 1 ns edges, and each out
 
 | Bench | Deck | What it does | Figures |
 |---|---|---|---|
-| static | `tb/static.sp` | analog core at TRIM 16, switch lines from sources, one transient holding each code 250 ns, then an operating point at TRIM 31 | `inl_lsb`, `dnl_lsb`, `lsb_mv`, bias and headroom voltages |
+| static | `tb/static.sp` | analog core at TRIM 16, switch lines from sources, one transient holding each code 250 ns, then an operating point at TRIM 31 | `inl_lsb`, `dnl_lsb`, `lsb_mv`, `out_cm_err_mv` (codes 0, 128 and 255), bias and headroom voltages |
 | tran | `tb/tran.sp` | whole macro with its logic, reset, then 0, 255, 0 (three periods each), 3, 4, 127, 128, 251, 252 at 10 MS/s | `err_lsb`, `settle_ns`, `power_mw` |
 | loop | `tb/loop.sp` | loop gain broken at the OTA outputs, differential and common mode, by voltage and current injection | `pm_deg`, `cm_pm_deg` |
 | noise | `tb/noise.sp` | `.noise` of V(OUTP, OUTN) at mid-code, 10 Hz to 5 MHz | `vn_uv` |
-| powerup | `tb/powerup.sp` | supplies ramp in 1 us, then mid-code, code 0 and code 255; once with IREF and VCM present, once with them arriving after the supplies | `vcm_err_mv`, `fs_v`, `late_vcm_err_mv` |
-| trim | `leed/trim.py` | the production trim search at 27 C and at the corner | `fs_err_pct`, `range_lo_pct`, `range_hi_pct`, `untrimmed_pct`, `drift_pct` |
+| powerup | `tb/powerup.sp` | supplies ramp in 1 us, then mid-code, code 0 and code 255; once with IREF and VCM present, once with them arriving after the supplies | `vcm_err_mv`, `fs_v`, `late_vcm_err_mv`, `vbp_settle_us` (late run, from IREF's arrival at 1.1 us until VBP stays within 2 mV of its value at 6.9 us) |
+| trim | `leed/trim.py` | the production trim search at 27 C and at the corner, with the bench's IREF and again with a poly-referenced IREF | `fs_err_pct`, `range_lo_pct`, `range_hi_pct`, `untrimmed_pct`, `drift_pct`, `drift_polyref_pct` |
+| array | `tb/array.sp` | the extracted leed_array alone, biased by the schematic leed_bias at TRIM 16, its summing nodes held at 0.9 V, one transient holding each code 250 ns (in `signoff/leed_array.toml`) | `inl_lsb`, `dnl_lsb`, `lsb_na` of the differential current |
 
 The static figures come from `leed/measure.py static` on the data that the deck writes, and the
 transient figures from `leed/measure.py tran`. The error of a code is read at the end of its
@@ -37,3 +38,11 @@ full-scale step until the output stays within half an LSB of its value at the en
   the signoff deck that is not kept).
 - The powerup bench found the TIA latched with both outputs near 0.67 V after the supply ramp,
   with or without the references present. The cause and fix are in `leed_ota.md`.
+- The first array bench held each code 100 ns with the trapezoidal rule. With no mismatch it read
+  |DNL| of 0.25 LSB, although operating points at codes 0 to 32 gave every cell within 0.1 %.
+  The held summing nodes leave the extracted wire capacitances ringing under the trapezoidal
+  rule. Gear integration brought it to 0.077 LSB at 100 ns, and a 250 ns hold to 0.038 LSB,
+  which the bench now uses (scratch copies of the signoff deck at tt, not kept). The whole-DAC
+  static bench, whose summing nodes are held by the TIA, reads 0.039 LSB without mismatch on the
+  extracted array with the trapezoidal rule (`signoff sim signoff/leed.toml static --corner
+  tt_27C_1v80 --samples 0`).

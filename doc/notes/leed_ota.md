@@ -1,15 +1,16 @@
 # leed_ota design notes
 
 leed_ota is a fully differential two-stage OTA. The first stage is a folded cascode with an
-nfet_01v8_lvt input pair (W=30 L=0.5 each, 140 uA tail), pfet fold sources and cascoded nfet
-sinks of 70 uA each. The second stage is a common-source nfet (W=40 L=0.25) per side with a
+nfet_01v8_lvt input pair (W=30 L=0.5 each, 135 uA tail), pfet fold sources and cascoded nfet
+sinks of 66 uA each. The second stage is a common-source nfet (W=40 L=0.25) per side with a
 pfet_01v8_lvt current-source load, compensated by a 0.65 pF MIM Miller capacitor and a
 res_high_po nulling resistor. All currents are mirrored from IBO (10 uA from leed_bias).
 
-The output common mode is sensed by two res_high_po resistors with MIM bypass capacitors
-(leed_ota_sense) and compared with VCM by a source-degenerated nfet pair. Its diode sets the
-fold sources through a 7:1 mirror. A 1/14 replica of the input pair and its tail draws the
-other half of that diode current, so the fold sources follow the input pair's current.
+The output common mode is sensed by two res_high_po resistors with 8x8 um MIM feed-forward
+capacitors (leed_ota_sense) and compared with VCM by a lightly degenerated nfet pair. Its diode
+sets the fold sources through a one-to-one mirror, seven units of W=14 L=1.4 on each side. A
+half-size replica of the input pair and its tail draws half of the diode's current, so the fold
+sources follow the input pair's current.
 
 In leed_tia the OTA closes around 20 kOhm res_high_po and 0.45 pF MIM per side, with the
 summing nodes at the output common mode.
@@ -20,38 +21,71 @@ summing nodes at the output common mode.
   -40 C.
 - The tail is W=224 L=2. A leaky tail lets the summing nodes, which follow the output common
   mode through Rf, feed back positively against the CMFB.
-- Each fold source is seven units of the CMFB diode (pfet_01v8 W=10 L=0.5), so the 7:1 ratio
-  does not depend on the width binning of the models. Regular Vt is used because the lvt
-  diode's |Vgs| falls to 0.36 V at ff and 125 C, below the fold sources' Vds plus a Vdsat,
-  which pushes the diode's cascode into triode.
+- Each fold source is seven pfet_01v8 units of W=14 L=1.4, and the CMFB diode is seven more.
+  Regular Vt is used because the lvt diode's |Vgs| falls to 0.36 V at ff and 125 C, below the
+  fold sources' Vds plus a Vdsat, which pushes the diode's cascode into triode.
+- Each diode unit has a cascode replica (pfet_01v8_lvt W=10 L=0.5) at the density of the fold
+  cascodes, so the diode's Vds matches the fold sources'.
 - The pfet cascode gate comes from a replica stack with a triode top device, which keeps
   about 0.2 V across the fold sources at ss and -40 C.
 - The sink cascode gate diode (W=1 L=1.4) raises the sink Vds toward the tail's, so the
   sinks, the tail and the CMFB tails mirror vbn at similar Vds.
-- The CMFB tails are 10 uA each and Rdeg is about 22 kOhm. Rdeg holds the common-mode
-  crossover between 33 and 40 MHz over the corners.
-- The replica pair is W=3.2 rather than the scaled 2.14. At 2.14 its tail node sat 16 mV
-  below the main tail at tt (narrow-width and drain-voltage effects), and W=3.2 puts it
-  within 7 mV at all three corners.
+- The CMFB tails are one sink each (W=112 L=2, 66 uA), the pair is W=12 L=0.5 and Rdeg
+  (res_high_po W=0.69 L=6) is about 2.9 kOhm. The common-mode crossover is 28 MHz at ss and
+  36 MHz at ff. The VCM side's diode is seven units at half width, the current density of the
+  diode side, so both halves of the pair run at the same Vds.
+- The replica pair is W=15, half the main pair at half its current. Its tail node sits 12 mV
+  below the main tail at tt.
 
-## Operating point
+At tt, without mismatch, the tail carries 135.6 uA, each sink 66.5 uA, the replica tail
+67.6 uA and each output branch 457 uA. VDDA draws 1.312 mA for the whole analog core at code 128
+(scratch operating point of the static deck at tt, schematic).
 
-From an operating point of the scratch start-up deck (leed_analog without logic, code 128,
-full supply) on the schematic:
+## Output common mode under mismatch
 
-| Quantity | tt 27 C 1.8 V | ss -40 C 1.7 V | ff 125 C 1.9 V |
-|---|---|---|---|
-| tail node | 0.287 V | 0.244 V | 0.339 V |
-| replica tail node | 0.288 V | 0.240 V | 0.345 V |
-| sink source node sp | 0.194 V | 0.174 V | 0.215 V |
-| CMFB diode gate vcmfb | 0.665 V | 0.447 V | 0.938 V |
-| sensed common mode CMS | 0.901 V | 0.911 V | 0.892 V |
+With the two mismatch seeds of the static bench the output common mode of the earlier design
+read 0.866 V at full scale (tt, seed 2), 0.860 V (ff, seed 2), and 0.872 to 0.926 V at ss, up to
+40 mV from VCM. Scratch operating points of the static deck at code 0, tt, seeds 1 to 12, gave
+a mean of -7.1 mV, a sigma of 20.2 mV and a worst of -42.1 mV.
 
-At tt the tail carries 135.6 uA, each sink 66.5 uA, each fold source 134.3 uA (7 x 19.2 uA)
-and each output branch 356 uA. VDDA draws 1.145 mA for the whole analog core, against
-1.155 mA before the changes below.
+The cause was the matching of the fold sources against their CMFB diode, not the loop's DC gain.
+The loop gain is large, so the CMFB's input settles wherever its pair supplies the current error
+at the fold nodes. That error, referred through the mirror ratio k and the pair's Gm, gives
+an input offset of dI / (Gm k). The product Gm k is fixed by the common-mode crossover (about
+Gm k = 2 pi f Cc), so only a smaller dI helps. In seed 2 the fold sources ran 4.6 % above the
+single W=10 L=0.5 diode unit, so the pair had to give 0.74 uA of its 10 uA, which took 33 mV
+of input. A unit of W=10 L=0.5 showed about 4 % sigma in current, and one diode unit against
+the average of fourteen fold units carries nearly all of it.
+
+The fix makes the mirror one to one and the units larger. The diode is now seven units, so its
+error averages like the fold sources', and the units are W=14 L=1.4, four times the area at
+half the W/L, which lowers the unit's spread to about 1.5 %. The CMFB tails and the replica
+grow to carry a full fold current, and Rdeg falls to keep the crossover. The larger diode's
+gate capacitance is balanced by its seven times larger gm, so the pole at vcmfb stays near
+where it was. The pair stays small (W=12 L=0.5) because a W=16 L=1 pair loads CMS with its gate
+capacitance and cost 2 deg of common-mode phase margin, and the sense capacitors grew from 5x5
+to 8x8 um for the same reason. The whole change costs 167 uA of VDDA, about 0.3 mW.
+
+| Design | Mean | Sigma | Worst | Common-mode phase margin at ff |
+|---|---|---|---|---|
+| earlier, 7:1 mirror, W=10 L=0.5 | -7.1 mV | 20.2 mV | -42.1 mV | 48.0 deg |
+| 1:1 mirror, W=10 L=0.5, pair W=16 L=1 | +5.8 mV | 14.6 mV | -27.1 mV | not run |
+| 1:1 mirror, W=14 L=1.4, pair W=16 L=1 | +4.1 mV | 7.1 mV | +12.9 mV | 48.1 deg |
+| 1:1 mirror, W=14 L=1.4, pair W=16 L=0.5, half-width VCM diode | 0.0 mV | 6.6 mV | -12.2 mV | 45.2 deg |
+| chosen: as above, pair W=12 L=0.5, 8x8 um sense capacitors | +1.0 mV | 6.1 mV | -11.7 mV | 50.3 deg |
+
+The error columns are scratch operating points of the static deck at code 0, tt, seeds 1 to 12
+(1 to 18 for the chosen design), on the schematic, as the difference of the average output and
+VCM. The phase margins are from `signoff sim signoff/leed.toml loop --corner ff_125C_1v90
+--samples 0`, schematic. The own row `output_common_mode` now holds the error at codes 0, 128 and
+255 for both seeds at every corner, at most 20 mV, and `make mc` gives its statistics over 100
+seeds.
 
 ## Start-up latch
+
+This section describes the design before the CMFB rework above, with its 7:1 mirror and a
+1/14 replica. The replica principle carried over unchanged.
+
 
 With VDDA ramped from 0 to 1.8 V in 1 us, the outputs sat 225 mV low at 3 us. In the original
 design at tt, code 128, IREF and VCM present from t=0, the state at 3.0 us was:
@@ -158,8 +192,9 @@ not comparable with the specification's limit.
 
 ## Common-mode phase margin at ff
 
-The ff common-mode phase margin was 38.7 deg, below the specification's 45 deg. It is
-48.0 deg with the changes above, with no change made for it alone. The crossover fell from
+The ff common-mode phase margin was 38.7 deg, below the specification's 45 deg. It was
+48.0 deg after the start-up changes, with no change made for it alone, and is 50.3 deg after
+the CMFB rework. The crossover fell from
 43.9 to 40.4 MHz and the phase at crossover from -141 to -132 deg. The lower CMFB tail
 current and the regular-Vt fold sources both lower the common-mode loop gain, and their
 shares were not separated.
@@ -181,7 +216,6 @@ shares were not separated.
 
 ## Open points
 
-- With the two mismatch seeds of the static bench at ss, -40 C and 1.7 V the output common mode
-  reads 0.872 to 0.926 V (`signoff sim signoff/leed.toml static --corner ss_m40C_1v70`,
-  schematic). The start-up rows run without mismatch, so they do not see this spread yet.
-
+- At ss the output common mode keeps about +6 mV without mismatch (start-up rows), and with seed
+  1 the static bench reads 16.3 mV (`signoff sim signoff/leed.toml static --corner
+  ss_m40C_1v70`, schematic). The source of the corner-dependent part was not found.

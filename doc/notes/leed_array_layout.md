@@ -1,0 +1,115 @@
+# leed_array layout notes
+
+The array is drawn by one Magic script, `layout/leed_array.tcl`, from the kit's pfet generators
+(`make layout` writes `build/layout/leed_array.gds` in under a second). It reads
+`design/tour.txt` and places a 10x10 grid on a 24 um pitch: the 8x8 tour positions, a ring of
+32 dummy positions and the four VBP diode pieces at the ring's corners. The grid is 240 um
+square. With the gate straps, the VSS ring and the pins the cell measures 254 x 253 um
+(64262 um²).
+
+Four position cells are drawn once and placed 100 times:
+
+| Cell | Contents |
+|---|---|
+| `leed_unary` | four units (pfet_01v8 1.4/7) into one lvt cascode (2/1) and a switch pair (1/0.15) |
+| `leed_binary` | the lowest two units feed the 2-LSB leg, the third feeds the 1-LSB leg and the top one is a dummy, with the second leg 6 um to the right of the first |
+| `leed_dummy` | the unary contents with every terminal on VDDA |
+| `leed_diode` | four units and a cascode whose drain is VBP, no switches |
+
+## Position floorplan
+
+Each position has a VDDA met1 rail (1 um) on its left and bottom edges, with the ntap under the
+left rail, and a met2 shield on VDDA over the bottom rail. The nwell covers the whole grid. Above the bottom rail runs the row's channel of
+met2 tracks (0.32 um on a 0.5 um pitch). The unit stack sits on the left at a 2.4 um step,
+which poly and met1 spacing between the units set. The cascode and the switch pair sit to its
+right, with the switch gates contacted on the channel side. The VBP and VCASP row lines run
+along the top of every position.
+
+## Nets and layers
+
+| Net | Layers | Routing |
+|---|---|---|
+| VDDA | met1, met2 | 1 um rails on every position's left and bottom edges, closed on the right and top, a grid of 24 um mesh, and a 0.8 um met2 shield over each bottom rail |
+| VSS | met1 on ptap | ring 5 um outside the nwell, ties the substrate only |
+| VBP, VCASP | met2 rows, met3 columns, met4 straps | via2 at every row and column crossing, met4 straps above and below the grid tie all ten columns, pins at the middle of the top straps |
+| SUMP, SUMN | met3 vertical, met4 horizontal | H-trees from the array's right edge to a tap in each tour position |
+| T1..T63, TB1..TB63, B0, B1, BB0, BB1 | met1 jog, met2 track | columns 1 to 4 leave to the left edge and 5 to 8 to the right, so one track serves one line of each side |
+
+The H-tree halves the 8x8 leaves six times, in x and y by turns, so every tap is 7 pitches
+(168 um) of tree from the root at the centre of the tour array. The root runs on met4 to the
+right edge (127 um for SUMP, 123 um for SUMN). The SUMN tree is the SUMP tree moved by (3.6, 6.0)
+um, and its tap is lifted 5.1 um on met3 from the switch drain to reach it. Each position's tap
+is a via stack from met1 to met4 at the same place in every position. The binary slot joins both
+legs' switch drains to that one tap on met2.
+
+Every pin is a port label on metal in the top cell, in the schematic's port order. The switch
+line pins are on met2 at x = -7 um and x = 247 um, SUMP and SUMN on met4 at the right edge.
+
+## Schematic changes
+
+`leed/array_netlist.py` now writes the dummy ring (32 positions of four units, a cascode and two
+switches, all on VDDA) after the VBP diode, so the instance order of the working devices is
+unchanged. The subcircuit has a VSS port after VDDA for the substrate ring, which `spice/leed.spice`
+passes as VSS and `tb/loop.sp` as 0. The netlist holds 695 devices.
+
+## Results
+
+`signoff run signoff/leed_array.toml` printed:
+
+| Check | Result |
+|---|---|
+| drc | PASS, no violation in the kit's KLayout deck and Magic's full rules |
+| lvs | PASS, 695 devices and 136 ports match |
+| pex | PASS, capacitance only (the default "c") |
+| lock | PASS |
+| spec | OPEN, array_dnl has no bench yet (listed in `signoff/pending`) |
+
+The area figure is leed_array.area_um2 = 64262. The capacitances below add up every capacitor
+on the net in `build/extracted/leed_array.spice` (from `signoff extract signoff/leed_array.toml
+leed_array`). Device junctions are not included.
+
+| Net | Wiring C | Largest parts |
+|---|---|---|
+| SUMP | 263 fF | VDDA 109, SUMN 49, VBP 26, VCASP 24 fF |
+| SUMN | 286 fF | VDDA 107, VBP 55, SUMP 49, VCASP 20 fF |
+| VBP | 1154 fF | mostly VDDA and VCASP |
+| VCASP | 720 fF | mostly VDDA and VBP |
+| T, TB, B, BB | 8 to 27 fF | |
+
+SUMN carries about 24 fF more than SUMP, most of it to VBP (55 against 26 fF). Moving the VBP
+riser from x = 5.5 um to 8.2 um, away from the SUMN branches, left it unchanged. Swapping the
+leaf heights (SUMP at 8.3 um, SUMN at 12.2 um) gave 285 and 273 fF with 61 fF between the two,
+so the drawn version was kept. These replace the wire loads of
+40 fF per summing node that `spice/leed.spice` held before the array was drawn. We ran the loop bench
+(`signoff sim signoff/leed.toml loop`, schematic) once with its wire loads raised to these figures
+(SUMP 263 fF, SUMN 286 fF, VBP 1154 fF, all to ground). `tb/loop.sp` was edited for that run
+and restored after it:
+
+| Corner | pm_deg | cm_pm_deg | f_unity |
+|---|---|---|---|
+| tt_27C_1v80 | 74.3 | 57.2 | 114 MHz |
+| ss_m40C_1v70 | 82.4 | 63.8 | 137 MHz |
+| ff_125C_1v90 | 66.0 | 49.1 | 98 MHz |
+
+With the 40 fF loads, tt gave pm_deg 73.7, cm_pm_deg 56.0 and f_unity 152 MHz.
+
+A scratch copy of the script with one unary position moved 0.5 um off the pitch failed drc
+(met1.1, met3.2 and met4.2 in Magic) and lvs.
+
+## Failures met
+
+- With the SUMN tree moved by only (3.6, 0.9) um, its met4 branches ran 0.56 um from SUMP's and
+  the two nodes shared 132 fF. The SUMN tap is now lifted to give a 6 um offset, which brings the
+  coupling to 49 fF.
+- Magic exits with status 0 when the script stops on an error, so the make rule deletes the GDS
+  first and fails when Magic has not written it again.
+- The first drawing had no met2 shield over the bottom rail. The lowest switch tracks then ran
+  2.3 um above the VCASP row of the position below, and the extraction gave each T line up to
+  2.4 fF to VCASP against 0.3 fF for its TB line (63 lines, 28 fF net). A full-scale step moved
+  every T line up and every TB line down together and kicked VCASP by 54 mV, which recovered
+  with a time constant near 300 ns. The whole DAC then settled in 161 ns at ss against 80 ns
+  (`signoff sim signoff/leed.toml tran --corner ss_m40C_1v70`, extracted array), and the array
+  alone read |DNL| of 0.041 LSB without mismatch at ss. With the shield the T and TB lines carry
+  12.6 fF each to VCASP in total, a step moves VCASP by 0.3 mV in a scratch step test of the
+  array alone at ss, and the same array run reads 0.016 LSB (`signoff sim
+  signoff/leed_array.toml array --corner ss_m40C_1v70 --samples 0`).
