@@ -4,7 +4,7 @@ TYPICAL := tt_27C_1v80
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all array layout test pytest tourcheck signoff run clean
+.PHONY: all array layout test pytest tourcheck signoff run crossings mc clean
 
 all: build/gen/leed_array.spice build/layout/leed_array.gds $(wildcard flow/logic.mk)
 
@@ -45,6 +45,34 @@ test: pytest tourcheck signoff
 
 run: all
 	signoff sim signoff/leed.toml static tran loop noise powerup trim --corner $(TYPICAL) --samples 0
+
+# CROSSINGS OF SUPPLY, TEMPERATURE AND PASSIVES
+# Outside CI, which runs every signoff/*.toml, so the configuration sits one folder down.
+CROSSINGS := signoff/crossings/leed_crossings.toml
+CROSSINGS_SHORT := ss_m40C_1v70,ff_125C_1v70,ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low,ff_125C_1v90_rc_high,ff_125C_1v70_rc_high
+CROSSINGS_LONG := ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low
+CROSSINGS_CORES ?= 3
+
+crossings: all
+	signoff validate $(CROSSINGS)
+	signoff sim $(CROSSINGS) static loop trim --corner $(CROSSINGS_SHORT) --samples 2 -j $(CROSSINGS_CORES) --out build/signoff/crossings.short; \
+	short=$$?; \
+	signoff sim $(CROSSINGS) powerup tran --corner $(CROSSINGS_LONG) --samples 0 -j $(CROSSINGS_CORES) --out build/signoff/crossings.long; \
+	long=$$?; \
+	test $$short = 0 -a $$long = 0
+
+# MISMATCH STATISTICS OF THE STATIC BENCH
+MC_CORNERS := $(TYPICAL),ss_m40C_1v70
+MC_SAMPLES ?= 100
+MC_WORKERS ?= 8
+MC_RUNS := build/signoff/mc
+
+# signoff sim exits 1 when any seed misses a row, and those misses belong in the summary, so its
+# status is ignored here. leed.mc fails instead on any seed that left no figure.
+mc: all
+	-signoff sim signoff/leed.toml static --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_WORKERS) --out $(MC_RUNS)
+	$(PYTHON) -m leed.mc $(MC_RUNS)/spec --config signoff/leed.toml --corners $(MC_CORNERS) --samples $(MC_SAMPLES) \
+		--csv doc/mc/static_mc.csv --summary doc/mc/summary.md
 
 clean:
 	rm -rf build

@@ -151,3 +151,31 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
        trim bench shows with a second, poly-referenced IREF (``doc/notes/full_scale_drift.md``).
      - Figure ``trim.drift_polyref_pct`` beside ``trim.drift_pct`` at every corner in
        ``signoff run`` (trim bench).
+   * - 18
+     - Crossing ff, 125 °C with res and cap high: Rf is 30 % above nominal on a flat IREF, and even
+       TRIM 0 leaves the full scale 1.67 % high.
+     - medium
+     - The trim is recentred. Six trim units stay on and the fixed part is 7 µA, so
+       I_M = 7 6/7 µA + code/7 µA and every crossing trims to within 0.6 %.
+     - ``make crossings`` (``doc/notes/crossings.md``, run R3), outside CI. Listed as
+       ``crossing_trim_rc_high`` in ``signoff/pending``.
+   * - 19
+     - Crossings ff, 125 °C, 1.7 V with res high and ss, −40 °C with res low: the untrimmed full
+       scale spans a ratio of 1.51, wider than the 1.50 of the start-up window.
+     - medium
+     - None in this design. A reference current drawn through res_high_po would cancel most of
+       the spread (``doc/notes/full_scale_drift.md``), which the SoC's reference decides.
+     - ``make crossings`` (run R5), outside CI. Listed as ``crossing_start_up_full_scale``.
+   * - 20
+     - With mismatch at the crossings the trim range fell to +18.8 % and −19.9 %, while the trim
+       rows are judged without mismatch.
+     - medium
+     - None yet. The trim's step or its bit count sets the range.
+     - ``make crossings`` (run R1), outside CI. Listed as ``trim_range_mismatch``.
+   * - 21
+     - The first drawn array coupled each T line to VCASP about ten times as strongly as its TB
+       line, so a full-scale step kicked VCASP by 54 mV and the DAC settled in 161 ns at ss.
+     - high
+     - A met2 shield on VDDA over each position's bottom rail (``doc/notes/leed_array_layout.md``).
+     - Row ``settling`` at every corner in ``signoff run`` on the extracted array. 64.0 ns at ss
+       (``signoff sim signoff/leed.toml tran --corner ss_m40C_1v70``).

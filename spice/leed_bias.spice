@@ -28,8 +28,8 @@ xibo_8 iboa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xibo_9 iboa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xibo_10 iboa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* FIXED PART OF I_M, 8 UA
-xfixc mi IREF fixa VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* FIXED PART OF I_M, 7 UA
+xfixc mi IREF fixa VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xfix_1 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfix_2 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfix_3 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,7 +37,6 @@ xfix_4 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xfix_5 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfix_6 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfix_7 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfix_8 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRIM UNIT REFERENCE, 1 UA THROUGH A PFET TURN
 xfdc fd IREF fda VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,6 +51,17 @@ xtr_4 tra trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.5
 xtr_5 tra trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtr_6 tra trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtr_7 tra trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* FIXED PART OF I_M, 6/7 UA FROM TRIM UNITS
+* Six trim units stay on, so I_M = 7 6/7 uA + code/7 uA. This centres the 5-bit range on the
+* spread of Rf, so the trim still reaches 2.04 V at ff and 125 C with res high.
+xtfc mi IREF tfa VSS sky130_fd_pr__nfet_01v8 w=0.72 l=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+xtf_1 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtf_2 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtf_3 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtf_4 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtf_5 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtf_6 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TRIM BANK, BIT K IS 2^K UNITS OF 1/7 UA
 xsw0 mi TRIM0 tbs0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

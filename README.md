@@ -105,6 +105,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `make all` | writes the array netlist from the tour table, draws the array in Magic (`make layout`) and synthesises the logic to kit cells |
 | `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
 | `make run` | simulates the whole DAC at the typical corner and prints every figure |
+| `make crossings` | runs the short benches at the crossings of supply, temperature and passives, and powerup and tran at two of them (outside CI, `doc/notes/crossings.md`) |
+| `make mc` | runs the static bench with 100 fixed seeds at tt_27C_1v80 and ss_m40C_1v70 and writes `doc/mc/static_mc.csv` and `doc/mc/summary.md` (outside CI; `MC_WORKERS` sets the cores, 8 by default) |
 
 `.ci/run` installs what the checks use and calls `make test`.
 

@@ -216,6 +216,7 @@ shares were not separated.
 
 ## Open points
 
-- At ss the output common mode keeps about +6 mV without mismatch (start-up rows), and with seed
-  1 the static bench reads 16.3 mV (`signoff sim signoff/leed.toml static --corner
-  ss_m40C_1v70`, schematic). The source of the corner-dependent part was not found.
+- At ss the output common mode keeps about +6 mV without mismatch (start-up rows), and its
+  source was not found. Over 100 seeds (`make mc`, schematic array) the error has a mean of
+  8.6 mV and a sigma of 5.2 mV at ss, and three seeds exceed 20 mV (worst 24.9 mV). At tt the
+  mean is 5.9 mV, the sigma 4.0 mV and the worst 19.1 mV. The own row holds seeds 1 and 2 only.

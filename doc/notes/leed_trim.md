@@ -65,9 +65,10 @@ about 0.7 %. Each corner takes 16 (tt) or 28 operating points, under a minute on
 
 - At 27 C the full scale at TRIM 16 is 2.40 V at ss (res high) and 1.87 V at ff (res low). It
   follows the res_high_po corner of Rf, because the bias currents all come from the ideal IREF.
-- At tt the middle code sits 5.2 % high. Part of it is by design, because I_M is 8 uA + code/7 uA,
-  so TRIM 16 gives 10.29 uA rather than 10 uA. The ss part at 27 C needs code 5 and the ff part
-  code 23, so the trim keeps 5 codes of margin below and 8 above.
+- At tt the middle code sat 5.2 % high. Part of it was by design, because I_M was 8 uA + code/7 uA,
+  so TRIM 16 gave 10.29 uA rather than 10 uA. With the fixed part now 7 6/7 uA it gives 10.14 uA
+  and sits 4.0 % high (`crossings.md`). With the 8 uA fixed part the ss part at 27 C needed
+  code 5 and the ff part code 23, so the trim kept 5 codes of margin below and 8 above.
 - The drift follows the temperature coefficient of res_high_po (tc1 +0.51e-3/K, tc2 1.2e-6/K2,
   about +6 % from 27 C to 125 C and -3 % to -40 C), on top of a flat IREF. A reference that tracks
   Rf would cancel most of it.

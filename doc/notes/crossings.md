@@ -1,0 +1,171 @@
+# Crossings of supply, temperature and passives
+
+The project's three corners pair slow devices with cold, the low supply and high passives, and
+fast devices with hot, the high supply and low passives. The specification's ranges
+(1.7 to 1.9 V, -40 to 125 C) also allow other pairings. We ran each block's short benches once at
+those crossings, outside CI, with `make crossings`. Its configuration,
+`signoff/crossings/leed_crossings.toml`, includes `signoff/leed.toml` and adds five corners. It
+sits one folder down because CI runs every `signoff/*.toml`. Every figure in this note is from
+the schematic with the array's estimated wire loads, because the runs were made before the
+drawn array was merged. The OTA is the one-to-one CMFB design.
+
+## Corners
+
+| Corner | Process | VDDA, VDDD | Temperature | res, cap | Run for |
+|---|---|---|---|---|---|
+| ss_m40C_1v70 | ss | 1.7 V | -40 C | high | slow and cold, the project's own corner |
+| ff_125C_1v70 | ff | 1.7 V | 125 C | low | fast and hot at the low supply |
+| ss_m40C_1v70_rc_low | ss | 1.7 V | -40 C | low | slow devices against low passives |
+| ss_125C_1v90_rc_low | ss | 1.9 V | 125 C | low | the same, other end for the loop |
+| ff_125C_1v90_rc_high | ff | 1.9 V | 125 C | high | fast devices against high passives |
+| ff_125C_1v70_rc_high | ff | 1.7 V | 125 C | high | the same, least supply for the largest swing |
+
+ss_m40C_1v70 was run again, because the OTA (one-to-one CMFB mirror) changed after the figures
+in the README were taken.
+
+We chose the supply and temperature of each passives crossing per block:
+
+- leed_bias, leed_array and leed_sink (static, trim). On slow devices the headroom of VBP, VCASP
+  and the unit cells is least at 1.7 V and -40 C. Every current comes from IREF, so the full
+  scale follows Rf alone. res_high_po is smallest at res low and -40 C, and largest at res high
+  and 125 C (tc1 +514 ppm/K), so these two crossings set the trim's reach down and up.
+- leed_ota_core and leed_ota_sense (loop). Low capacitors give the smallest Miller, feedback and
+  sense capacitors, and high capacitors the largest. On fast devices the bandwidth and power are
+  highest at 1.9 V and 125 C. On slow devices the phase margin follows the ratio of the two
+  stages' gm, and the project's corners do not show which temperature lowers it, so we ran both
+  -40 C at 1.7 V and 125 C at 1.9 V.
+- At ff with high passives, 1.7 V puts the largest output swing (over 2.6 V differential at the
+  middle trim code) against the least supply, so static and trim were also run there.
+
+powerup and tran were run at the two crossings that threaten them most:
+
+- ff_125C_1v70_rc_high has the largest untrimmed full scale on the least supply, which the
+  output stage and the start_up_full_scale window must hold, and the largest Rf Cf product,
+  which sets the settling.
+- ss_m40C_1v70_rc_low has the slowest devices with the least headroom, the lowest common-mode
+  phase margin of the short runs and the smallest untrimmed full scale, against the floor of
+  start_up_full_scale.
+
+## Results
+
+Runs, from the project's root, with the bias as it was before the mend below:
+
+- R1: `signoff sim signoff/crossings/leed_crossings.toml static loop trim --corner
+  ss_m40C_1v70,ff_125C_1v70,ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low,ff_125C_1v90_rc_high,ff_125C_1v70_rc_high
+  --samples 2 -j 3 --out build/signoff/crossings.short` (7 min 43 s on 3 cores).
+- R2: `signoff sim signoff/crossings/leed_crossings.toml powerup tran --corner
+  ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low --samples 0 -j 3 --out build/signoff/crossings.long`
+  (12 min 12 s).
+
+`make crossings` runs R1 and then R2. Static figures are the worst of seeds 1 and 2, as in the
+project's rows. Loop, trim, powerup and tran figures have no mismatch. powerup and tran at
+ss_m40C_1v70 belong to the project's own runs and were not repeated. Every figure meets its
+limit unless it is marked missed.
+
+| Bench, run | Figure | Limit | ss_m40C_1v70 | ff_125C_1v70 | ss_m40C_1v70_rc_low | ss_125C_1v90_rc_low | ff_125C_1v90_rc_high | ff_125C_1v70_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| static, R1 | dnl_lsb | <= 0.5 | 0.166 | 0.118 | 0.165 | 0.115 | 0.119 | 0.119 |
+| static, R1 | inl_lsb | <= 1.0 | 0.400 | 0.285 | 0.397 | 0.277 | 0.287 | 0.288 |
+| static, R1 | vbp_trim31_v | >= 0.35 | 0.431 | 0.676 | 0.430 | 0.849 | 0.879 | 0.679 |
+| static, R1 | vcasp_trim31_v | >= 0.25 | 0.497 | 0.773 | 0.495 | 0.783 | 0.980 | 0.781 |
+| static, R1 | out_cm_err_mv | <= 20 | 16.3 | 12.9 | 13.8 | 9.06 | 16.2 | 14.8 |
+| loop, R1 | pm_deg | >= 55 | 77.3 | 61.6 | 61.9 | 60.7 | 77.1 | 75.9 |
+| loop, R1 | cm_pm_deg | >= 45 | 62.3 | 50.2 | 47.6 | 48.2 | 64.6 | 64.3 |
+| trim, R1 | fs_err_pct | -1 to +1 | -0.05 | -0.64 | +0.40 | +0.28 | +1.67 missed | +1.37 missed |
+| trim, R1 | range_lo_pct | <= -20 | -21.8 | -22.2 | -21.9 | -22.5 | -22.0 | -22.0 |
+| trim, R1 | range_hi_pct | >= 20 | +20.5 | +21.0 | +20.5 | +21.3 | +20.8 | +20.7 |
+| trim, R1 | untrimmed_pct | printed | +14.0 | -0.6 | -13.7 | -2.5 | +30.3 | +29.9 |
+| tran, R2 | err_lsb | <= 1 | not run | not run | 0.0029 | not run | not run | 0.028 |
+| tran, R2 | settle_ns | <= 80 | not run | not run | 37.0 | not run | not run | 69.5 |
+| tran, R2 | power_mw | <= 4 at tt | not run | not run | 2.13 | not run | not run | 2.24 |
+| powerup, R2 | vcm_err_mv | <= 20 | not run | not run | 5.39 | not run | not run | 5.01 |
+| powerup, R2 | late_vcm_err_mv | <= 20 | not run | not run | 5.39 | not run | not run | 5.01 |
+| powerup, R2 | fs_v | 1.70 to 2.55 | not run | not run | 1.762 | not run | not run | 2.652 missed |
+
+No block stopped working at any crossing. The bias, the array and both OTA loops meet their rows
+everywhere. The two misses both come from the full scale at ff, 125 C and res high.
+
+## Trimmed full scale at ff, 125 C, res high
+
+At ff_125C_1v90_rc_high the trim log of R1 gives 2.457 V at TRIM 16 and 27 C, 2.659 V at TRIM 16
+and 125 C, and 2.074 V at TRIM 0 and 125 C. TRIM 0 is the lowest code, so the residual stays
+at +1.67 %. The full scale is 51 uA times twice Rf, and every current follows the flat IREF, so
+the full scale moves with Rf. At 27 C res high puts TRIM 16 14 % above the 2.148 V of tt, and
+125 C adds another 8 %. The middle code also sat 5.3 % above 2.04 V at tt, because
+I_M = 8 uA + code/7 uA gives 10.29 uA at TRIM 16. Over the crossings the untrimmed full scale
+spans -13.7 % to +30.3 %, a ratio of 1.51. The trim spans I_M(31)/I_M(0) = 12.43/8 = 1.55, so it
+can hold both ends only when the middle code is centred.
+
+The mend was tried in `spice/leed_bias.spice`. The fixed part of I_M loses one 1 uA unit and
+gains six trim units (1/7 uA each) that are always on, so I_M = 7 6/7 uA + code/7 uA. TRIM 16
+now gives 10.14 uA (1.4 % lower), the span is 12.29/7.86 = 1.56, and the step stays 1/7 uA.
+
+Trim without mismatch, before (R1, or R0 where R1 did not run) and after the mend (R3). R0 is
+`signoff sim signoff/leed.toml trim` at the project's corners before the CMFB rework, as the README
+quoted it then.
+
+| Corner | fs_err_pct before | after | range_lo_pct before | after | range_hi_pct before | after | untrimmed_pct before | after |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | -0.51 (R0) | -0.28 | -21.8 (R0) | -22.1 | +20.5 (R0) | +20.8 | +5.3 (R0) | +4.0 |
+| ss_m40C_1v70 | -0.05 | -0.03 | -21.8 | -22.1 | +20.5 | +20.8 | +14.0 | +12.4 |
+| ff_125C_1v90 | -0.10 (R0) | +0.58 | -22.2 (R0) | -22.3 | +21.0 (R0) | +21.1 | -0.1 (R0) | -0.8 |
+| ff_125C_1v70 | -0.64 | +0.00 | -22.2 | -22.4 | +21.0 | +21.2 | -0.6 | -1.4 |
+| ss_m40C_1v70_rc_low | +0.40 | +0.53 | -21.9 | -22.1 | +20.5 | +20.7 | -13.7 | -14.8 |
+| ss_125C_1v90_rc_low | +0.28 | -0.32 | -22.5 | -22.6 | +21.3 | +21.4 | -2.5 | -3.1 |
+| ff_125C_1v90_rc_high | +1.67 missed | +0.29 | -22.0 | -22.2 | +20.8 | +21.0 | +30.3 | +28.9 |
+| ff_125C_1v70_rc_high | +1.37 missed | -0.05 | -22.0 | -22.2 | +20.7 | +21.0 | +29.9 | +28.5 |
+
+- R3: `signoff sim signoff/crossings/leed_crossings.toml trim --corner
+  tt_27C_1v80,ss_m40C_1v70,ff_125C_1v90,ff_125C_1v70,ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low,ff_125C_1v90_rc_high,ff_125C_1v70_rc_high
+  --samples 0 -j 3 --out build/signoff/mend.trim`.
+- R4: `signoff sim signoff/crossings/leed_crossings.toml static --corner
+  tt_27C_1v80,ss_m40C_1v70_rc_low,ff_125C_1v70_rc_high --samples 2 -j 3 --out build/signoff/mend.static`
+  gave, after the mend, at most 0.161 LSB of DNL, 0.391 LSB of INL and 13.3 mV of output
+  common-mode error, with VBP at least 0.427 V and VCASP at least 0.480 V at TRIM 31 (both at
+  ss_m40C_1v70_rc_low). Note that the six added devices take mismatch draws of their own, so a
+  seed after the mend need not be the same part as before it. VBP at TRIM 31, which the lower
+  current should raise, fell by 2 mV at ss_m40C_1v70_rc_low.
+
+With the mend the trimmed full scale holds at every corner and crossing, and the mend is now
+part of `spice/leed_bias.spice`. The case is not a corner of `signoff/leed.toml`, because every
+row of the configuration would run there and start_up_full_scale cannot hold there (below). It
+stays in `signoff/crossings/leed_crossings.toml`, `make crossings` reruns it, and
+`signoff/pending` lists it.
+
+## Start-up full scale at ff, 125 C, res high
+
+powerup reads the full scale at TRIM 16, which is the untrimmed full scale. At
+ff_125C_1v70_rc_high R2 gives 2.652 V, above the 2.55 V ceiling of start_up_full_scale, while
+ss_m40C_1v70_rc_low gives 1.762 V against its 1.70 V floor. The window is a ratio of 1.50 and the
+untrimmed spread 1.51, so no centring of the middle code holds both ends. After the mend (R5)
+the same benches give:
+
+| Corner | fs_v before (R2) | fs_v after (R5) | vcm_err_mv after (R5) |
+|---|---|---|---|
+| ss_m40C_1v70_rc_low | 1.762 | 1.740 | 5.39 |
+| ff_125C_1v70_rc_high | 2.652 missed | 2.623 missed | 5.00 |
+
+- R5: `signoff sim signoff/crossings/leed_crossings.toml powerup --corner
+  ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low --samples 0 -j 3 --out build/signoff/mend.powerup`.
+
+This stays a miss. Its cause is the process corner and temperature coefficient of res_high_po
+in Rf on top of a flat IREF. A reference current that tracks Rf, drawn through res_high_po of
+the same kind, would cancel most of both, but it changes the bias architecture and was not
+tried.
+
+## Margins to watch
+
+These rows are met with little margin:
+
+- cm_pm_deg is 47.6 deg at ss_m40C_1v70_rc_low and 48.2 deg at ss_125C_1v90_rc_low, against
+  45 deg, close to the 48.0 deg of ff_125C_1v90 in the README. All three have low capacitors.
+- settle_ns is 69.5 ns at ff_125C_1v70_rc_high, against 80 ns (65.0 ns at ss_m40C_1v70 in the
+  README). Rf and Cf are both at their largest there.
+- out_cm_err_mv reaches 16.3 mV at ss_m40C_1v70 (seed 1) with the one-to-one CMFB mirror,
+  against 20 mV.
+- R1 also ran trim with seeds 1 and 2. Under mismatch range_hi_pct fell to +18.8 % (at
+  ss_m40C_1v70_rc_low) and range_lo_pct to -19.9 %, both outside their limits. The trim rows
+  carry no samples, so the sign-off judges them without mismatch.
+- With mismatch on, the untrimmed full scale moved by about -4 % at ss_m40C_1v70 in both seeds
+  alike (+14.0 % without, +10.0 % and +10.1 % with), which looks like a shift of the kit's
+  mismatch models rather than a draw. It was not investigated further.
