@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work, against the specification only. Each finding
 below gives the failing case that the review worked through, its severity, what we did about
 it and the test or run that covers it now. Runs named ``signoff run`` are the whole sign-off
-in CI (``make test``), which runs every bench at the three corners on the schematic. Figures
-quoted here come from ``signoff sim`` runs on the schematic, named beside them.
+in CI (``make test``), which runs every bench at the three corners with the extracted array and
+the other blocks on the schematic. Figures quoted here come from the CI run of commit ff7ef58
+unless another run is named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +25,16 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
      - Cf is 0.45 pF and the margin is measured on the closed TIA, with the array, sinks and
        2 pF loads, by double injection at the OTA outputs.
      - Rows ``phase_margin`` and ``settling`` at every corner in ``signoff run`` (loop and tran
-       benches). ``signoff sim ... loop`` gives 73.8° at tt, 81.5° at ss and 65.2° at ff, and
-       ``signoff sim ... tran`` settles in 51.0, 65.0 and 39.4 ns.
+       benches). The margin is 71.7° at tt, 78.9° at ss and 63.8° at ff, and a full-scale step
+       settles in 47.9, 64.1 and 33.2 ns.
    * - 2
      - At ss with Rf high, TRIM 31 needs each output near 1.6 V on a 1.7 V supply, so a range
        taken from codes 0 and 255 reads the clipping stage, not the trim.
      - high
      - The trim range is taken from the gain between codes 64 and 191, scaled to 255 codes.
        Every bench but trim runs at TRIM 16.
-     - Rows ``trim_down`` and ``trim_up`` in ``signoff run`` (trim bench). ``signoff sim ...
-       trim`` gives −21.8 % and +20.5 % at tt and ss, −22.2 % and +21.0 % at ff.
+     - Rows ``trim_down`` and ``trim_up`` in ``signoff run`` (trim bench): −22.1 % and +20.8 % at
+       tt and ss, −22.3 % and +21.1 % at ff.
    * - 3
      - At ss, −40 °C the long pfet_01v8 has |Vt| above 1 V, so VBP and the cell cascode gate
        fall towards ground and the nfet leg that sinks IBP enters triode.
@@ -41,23 +42,23 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
      - Unit devices of W/L 1.4/7 with a pfet_01v8_lvt cascode and a triode-referenced VCASP
        stack. VBP and VCASP are measured at TRIM 31, where the currents are largest.
      - Own rows ``bias_vbp`` (VBP ≥ 0.35 V) and ``bias_cascode_gate`` (VCASP ≥ 0.25 V) in
-       ``signoff run`` (static bench). ``signoff sim ... static`` with two seeds gives at
-       least 0.431 V and 0.497 V, both at ss.
+       ``signoff run`` (static bench). With two seeds they are at least 0.429 V and 0.483 V,
+       both at ss.
    * - 4
      - A binary bank about code 16 gives 16 steps down and 15 up, so ±22 % in steps of 1.6 %
        cannot hold, and 1.6 % steps leave a residual near 1 %.
      - medium
      - Steps of 1/7 µA on an 8 µA fixed part (about 1.4 % of the code-16 current).
      - Rows ``full_scale_trimmed``, ``trim_down`` and ``trim_up`` in ``signoff run``. The
-       residual is −0.51 % at tt (``signoff sim ... trim``).
+       residual is −0.28 % at tt and at most +0.58 % (ff).
    * - 5
      - At res low and −40 °C the untrimmed full scale falls to 1.69 V, under the floor of
        ``start_up_full_scale``.
      - medium
-     - Code 16 sits above 2.04 V. On the schematic it is +5.2 % at tt, which also keeps the
-       trim able to reach 2.04 V at ss (code 5) and ff (code 23).
-     - Row ``start_up_full_scale`` at the three corners in ``signoff run``. The crossing of
-       res low with −40 °C is not a corner of the configuration yet, so it is not run.
+     - Code 16 sits above 2.04 V, +4.0 % at tt since the recentring of finding 18.
+     - Row ``start_up_full_scale`` at the three corners in ``signoff run`` (2.024 to
+       2.295 V). The crossing of res low with −40 °C gives 1.740 V in ``make crossings``
+       (``doc/notes/crossings.md``, run R5).
    * - 6
      - A model built from cell currents alone misses the OTA gain falling over the swing, which
        bows INL by most of the agreement allowed.
@@ -71,7 +72,7 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
      - ``signoff/leed_array.toml`` (kind analog) holds the drawn array with the locked row
        ``array_dnl`` and the faults ``array_pitch`` and ``array_swapped_cells``.
      - drc, lvs, pex, row ``array_dnl`` and both faults in ``signoff run
-       signoff/leed_array.toml``. The extracted array gives |DNL| of 0.086 to 0.141 LSB over the
+       signoff/leed_array.toml``. The extracted array gives |DNL| of 0.087 to 0.196 LSB over the
        corners and both seeds.
    * - 8
      - An exact 1 MHz tone at 10 MS/s repeats every 10 samples, so the SFDR row would measure
@@ -89,16 +90,15 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
      - The sinks' thermal and flicker noise alone exceed their share at 125 °C with L = 2 µm.
      - low
      - Sink unit devices of L = 8 µm under one cascode.
-     - Row ``noise`` at every corner in ``signoff run``. ``signoff sim ... noise`` gives
-       197 µV at tt, 202 µV at ss and 198 µV at ff.
+     - Row ``noise`` at every corner in ``signoff run``: 196.8 µV at tt, 200.9 µV at ss and
+       197.7 µV at ff.
    * - 11
      - The headroom budget placed the switch source at |Vgs|, but with the gate at 0 V it sits
        at VCM plus the on-drop or at |Vgs| at 0.8 µA, whichever is higher.
      - low
      - The static bench prints the unit and cascode drain-source voltages at full scale.
      - Figures ``unit_vds_v`` and ``cascode_vds_v`` of the static bench at every corner in
-       ``signoff run``. At tt they are 0.404 V and 0.454 V, and at ss at least 0.336 V and
-       0.283 V over the two seeds (``signoff sim ... static``).
+       ``signoff run``. At tt with seed 1 the unit has 0.392 V.
    * - 12
      - A layout script that placed unary cell k at raster position k would pass DRC, LVS and
        every static row, because LVS compares connections and mismatch does not depend on
@@ -118,15 +118,16 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
        diode, so the fold sources follow the pair's current and fall to the sinks' current when
        the pair is off (``doc/notes/leed_ota.md``).
      - Own row ``start_up_late`` and row ``start_up`` at every corner in ``signoff run``
-       (powerup bench). ``signoff sim ... powerup`` gives 1.3, 11.4 and 8.1 mV at tt, ss
-       and ff.
+       (powerup bench): 0.3, 6.3 and 5.5 mV at tt, ss and ff.
    * - 14
      - With the two mismatch seeds the output common mode sat up to 40 mV from VCM (0.866 V at
        tt, 0.926 V at ss), so a trimmed output at 0.39 or 1.41 V came that much nearer its rail.
      - high
      - The fold sources' spread against a single CMFB diode unit set the error, because the
        CMFB needs dI / (Gm k) of input to null it. The mirror is now one to one with seven
-       larger units on each side (``doc/notes/leed_ota.md``).
+       larger units on each side (``doc/notes/leed_ota.md``). The topology is unchanged (the
+       same pair, diode, replica and sense network with new sizes), so the plan was not
+       reviewed again.
      - Own row ``output_common_mode`` (codes 0, 128 and 255, both seeds, every corner, at most
        20 mV) in ``signoff run``, and ``make mc`` over 100 seeds at tt and ss.
    * - 15
@@ -141,8 +142,7 @@ quoted here come from ``signoff sim`` runs on the schematic, named beside them.
      - The VBP settling time after IREF arrives was quoted from a scratch run that was not kept.
      - low
      - The powerup bench prints ``vbp_settle_us`` from its late-reference run.
-     - Figure ``powerup.vbp_settle_us`` at every corner in ``signoff run``. 4.1 µs at tt
-       (``signoff sim signoff/leed.toml powerup --corner tt_27C_1v80``, schematic).
+     - Figure ``powerup.vbp_settle_us`` at every corner in ``signoff run``: 4.60, 4.72 and 4.41 µs at tt, ss and ff.
    * - 17
      - A part trimmed at 27 °C drifts by +9.7 % at 125 °C and −3.2 % at −40 °C with the
        bench's ideal IREF, mostly from the body tempco of res_high_po in Rf.

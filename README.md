@@ -38,45 +38,53 @@ voltage, and a 5-bit trim sets the full scale.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated in ngspice with the kit's
-cells for the logic. The run that made each figure is named in the last column. `signoff sim` runs
-were made on 2026-12-22 with `--samples 0` (no mismatch) unless the row takes mismatch, where the
-range over the two fixed seeds is given.
+The figures below come from the CI run of commit ff7ef58 on 2026-12-22 (`.ci/run`, which calls
+`make test` and so `signoff run` on both configurations), unless a row names another run. Every
+whole-DAC bench simulates the drawn leed_array as Magic extracts it (capacitance only), with the
+other blocks on the schematic and their estimated wire loads, and the logic as the kit's cells.
+Rows with mismatch give the range over the two fixed seeds. The whole run took 12.5 minutes on
+8 cores and ended SIGNOFF OPEN for `signoff/leed.toml`, with only the parts listed in
+`signoff/pending` open, and SIGNOFF PASS for `signoff/leed_array.toml`.
 
-| Row | Limit | tt 27 °C 1.8 V | ss −40 °C 1.7 V | ff 125 °C 1.9 V | Run |
-|---|---|---|---|---|---|
-| function, code error (LSB) | ≤ 1 | 0.0024 | 0.017 | 0.0022 | `signoff sim signoff/leed.toml tran` |
-| settling of a full-scale step (ns) | ≤ 80 | 51.0 | 65.0 | 39.4 | tran |
-| power (mW) | ≤ 4 at tt | 2.10 | 1.83 | 2.42 | tran |
-| \|DNL\| (LSB), two seeds | ≤ 0.5 | 0.093 to 0.142 | 0.110 to 0.166 | 0.078 to 0.118 | `signoff sim signoff/leed.toml static` |
-| \|INL\| (LSB), two seeds | ≤ 1.0 | 0.140 to 0.341 | 0.164 to 0.399 | 0.117 to 0.285 | static |
-| full scale after trim (%) | ±1 | −0.51 | −0.05 | −0.10 | `signoff sim signoff/leed.toml trim` |
-| trim range down (%) | ≤ −20 | −21.8 | −21.8 | −22.2 | trim |
-| trim range up (%) | ≥ 20 | +20.5 | +20.5 | +21.0 | trim |
-| full scale untrimmed (%) | printed | +5.3 | +14.0 | −0.1 | trim |
-| full-scale drift from a 27 °C trim (%) | printed | −0.5 | −3.2 | +9.7 | trim |
-| phase margin (°) | ≥ 55 | 73.8 | 81.5 | 65.2 | `signoff sim signoff/leed.toml loop` |
-| common-mode phase margin (°) | ≥ 45 | 56.0 | 62.4 | 48.0 | loop |
-| start-up common-mode error (mV) | ≤ 20 | 1.3 | 11.4 | 8.1 | `signoff sim signoff/leed.toml powerup` |
-| start-up full scale (V) | 1.70 to 2.55 | 2.149 | 2.326 | 2.040 | powerup |
-| start-up with IREF and VCM late (mV), own row | ≤ 20 | 1.3 | 11.4 | 8.1 | powerup |
-| output noise, 10 Hz to 5 MHz (µV rms) | ≤ 300 | 197.5 | 201.7 | 198.2 | `signoff sim signoff/leed.toml noise` |
-| VBP at TRIM 31 (V), own row, two seeds | ≥ 0.35 | 0.632 to 0.634 | 0.431 to 0.432 | 0.875 to 0.877 | static |
-| cascode gate at TRIM 31 (V), own row, two seeds | ≥ 0.25 | 0.728 to 0.733 | 0.497 to 0.503 | 0.972 to 0.977 | static |
-| model agreement, SFDR under gradients, tour over raster | see the limits | not built | not built | not built | none yet |
-| logic testbench, reset test, flow slack and routing | see the limits | not built | not built | not built | none yet |
+| Row | Limit | tt 27 °C 1.8 V | ss −40 °C 1.7 V | ff 125 °C 1.9 V |
+|---|---|---|---|---|
+| function, code error (LSB) | ≤ 1 | 0.123 | 0.127 | 0.118 |
+| settling of a full-scale step (ns) | ≤ 80 | 47.9 | 64.1 | 33.2 |
+| power (mW) | ≤ 4 at tt | 2.42 | | |
+| \|DNL\| (LSB), two seeds | ≤ 0.5 | 0.090 to 0.167 | 0.104 to 0.196 | 0.075 to 0.139 |
+| \|INL\| (LSB), two seeds | ≤ 1.0 | 0.198 to 0.219 | 0.232 to 0.256 | 0.165 to 0.183 |
+| full scale after trim (%) | ±1 | −0.28 | −0.03 | +0.58 |
+| trim range down (%) | ≤ −20 | −22.1 | −22.1 | −22.3 |
+| trim range up (%) | ≥ 20 | +20.8 | +20.8 | +21.1 |
+| full scale untrimmed (%) | printed | +4.0 | +12.4 | −0.8 |
+| full-scale drift from a 27 °C trim (%) | printed | −0.3 | −3.1 | +9.0 |
+| the same with a poly-referenced IREF (%) | printed | −0.5 | −0.3 | +2.9 |
+| phase margin (°) | ≥ 55 | 71.7 | 78.9 | 63.8 |
+| common-mode phase margin (°) | ≥ 45 | 58.8 | 63.8 | 51.5 |
+| start-up common-mode error (mV) | ≤ 20 | 0.3 | 6.3 | 5.5 |
+| start-up full scale (V) | 1.70 to 2.55 | 2.124 | 2.295 | 2.025 |
+| start-up with IREF and VCM late (mV), own row | ≤ 20 | 0.3 | 6.3 | 5.5 |
+| VBP settling after IREF arrives (µs) | printed | 4.60 | 4.72 | 4.41 |
+| output noise, 10 Hz to 5 MHz (µV rms), an estimate from .noise | ≤ 300 | 196.8 | 200.9 | 197.7 |
+| output common mode − VCM at codes 0, 128, 255 (mV), own row, two seeds | ≤ 20 | 4.9 to 7.3 | 6.0 to 14.7 | 1.6 to 8.6 |
+| VBP at TRIM 31 (V), own row, two seeds | ≥ 0.35 | 0.630 | 0.429 | 0.873 |
+| cascode gate at TRIM 31 (V), own row, two seeds | ≥ 0.25 | 0.716 to 0.728 | 0.483 to 0.498 | 0.960 to 0.969 |
+| \|DNL\| of the extracted array alone (LSB), two seeds | ≤ 0.5 | 0.105 to 0.168 | 0.122 to 0.196 | 0.087 to 0.140 |
+| model agreement, SFDR under gradients, tour over raster | see the limits | not built | not built | not built |
+| logic testbench, reset test, flow slack and routing | see the limits | not built | not built | not built |
 
-The static bench also prints the operating point at full scale. At tt it gives an LSB of
-8.43 mV (TRIM 16), VBP 0.648 V, VCASP 0.766 V, 0.404 V across each unit device and 0.454 V across
-its cascode. In a scratch start-up run of the analog core without logic (schematic, not kept), the outputs
-needed about 5 µs after IREF arrived before VBP had settled, because the
-supply ramp drags VBP up through the array's gate capacitance and IBP alone pulls it back, so the
-powerup bench reads them from 6.94 µs.
+The benches that make each figure are in `doc/notes/benches.md`. The array row is `signoff/leed_array.toml`,
+whose drawn array also passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and
+whose two layout faults are caught. The static bench also prints the operating point at full
+scale. At tt with seed 1 it gives an LSB of 8.35 mV at TRIM 16, VBP 0.649 V and 0.392 V across each unit
+device. The powerup bench reads its outputs from 6.94 µs because VBP needs up to 4.7 µs after
+IREF arrives, as the table shows.
 
-The whole sign-off in CI (`make test`, `signoff run signoff/leed.toml`) gave the same worst-case
-figures on 2026-12-22 and ended SIGNOFF OPEN, in about 8 minutes on 8 cores. Rows that are not met
-yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`,
-which CI prints.
+Two runs outside CI complete the picture. `make crossings` ran the short benches at five more
+combinations of supply, temperature and passives (`doc/notes/crossings.md`). `make mc` ran the
+static bench over 100 seeds at tt and ss, on the schematic array with its estimated wire loads
+before the drawn array was merged (`doc/mc/summary.md`). At ss three of those seeds put the
+output common mode above 20 mV. These and the other open points are in `signoff/pending`.
 
 ## Pins
 
@@ -118,12 +126,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `design/` | Beverley's tour table |
 | `rtl/` | `leed_logic.sv` |
 | `tb/` | ngspice benches |
-| `leed/` | tour reader, array netlist generator, measurement and trim code |
+| `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim and mismatch statistics code |
 | `layout/` | Magic script that draws `leed_array`, and the script of its plot |
 | `flow/` | Yosys synthesis script and its make rules |
-| `signoff/` | `leed.limits.toml` (the specification's limits), `leed.toml`, `pending` |
+| `signoff/` | `leed.limits.toml` and `leed_array.limits.toml` (the specification's limits), `leed.toml`, `leed_array.toml`, `pending`, and `crossings/` for `make crossings` |
 | `tests/` | pytest and its cases |
-| `doc/` | design notes and `design_review.rst` |
+| `doc/` | design notes, `design_review.rst`, the layout picture and the mismatch statistics in `mc/` |
 
 `spice/leed_array.spice` is generated by `python3 -m leed.array_netlist` from `design/tour.txt`,
 and the sign-off checks that the committed copy equals a fresh one.

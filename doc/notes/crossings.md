@@ -20,8 +20,8 @@ drawn array was merged. The OTA is the one-to-one CMFB design.
 | ff_125C_1v90_rc_high | ff | 1.9 V | 125 C | high | fast devices against high passives |
 | ff_125C_1v70_rc_high | ff | 1.7 V | 125 C | high | the same, least supply for the largest swing |
 
-ss_m40C_1v70 was run again, because the OTA (one-to-one CMFB mirror) changed after the figures
-in the README were taken.
+ss_m40C_1v70 was run again, because the OTA (one-to-one CMFB mirror) changed after the earlier
+runs at that corner.
 
 We chose the supply and temperature of each passives crossing per block:
 
@@ -158,9 +158,10 @@ tried.
 These rows are met with little margin:
 
 - cm_pm_deg is 47.6 deg at ss_m40C_1v70_rc_low and 48.2 deg at ss_125C_1v90_rc_low, against
-  45 deg, close to the 48.0 deg of ff_125C_1v90 in the README. All three have low capacitors.
-- settle_ns is 69.5 ns at ff_125C_1v70_rc_high, against 80 ns (65.0 ns at ss_m40C_1v70 in the
-  README). Rf and Cf are both at their largest there.
+  45 deg, close to the 51.5 deg of ff_125C_1v90 in the CI run of commit ff7ef58. All three have
+  low capacitors.
+- settle_ns is 69.5 ns at ff_125C_1v70_rc_high, against 80 ns (64.1 ns at ss_m40C_1v70 in the
+  CI run of commit ff7ef58). Rf and Cf are both at their largest there.
 - out_cm_err_mv reaches 16.3 mV at ss_m40C_1v70 (seed 1) with the one-to-one CMFB mirror,
   against 20 mV.
 - R1 also ran trim with seeds 1 and 2. Under mismatch range_hi_pct fell to +18.8 % (at

@@ -16,15 +16,17 @@ elements standing in for the SoC. The trim takes up the resistor's spread at 27 
 
 | Corner | Drift with the ideal IREF | Drift with the poly-referenced IREF |
 |---|---|---|
-| ss −40 °C 1.7 V | −3.17 % | −0.34 % |
-| tt 27 °C 1.8 V | −0.51 % (trim residual) | −0.68 % (trim residual) |
-| ff 125 °C 1.9 V | +9.71 % | +2.42 % |
+| ss −40 °C 1.7 V | −3.12 % | −0.27 % |
+| tt 27 °C 1.8 V | −0.28 % (trim residual) | −0.49 % (trim residual) |
+| ff 125 °C 1.9 V | +8.98 % | +2.94 % |
 
 Each figure is the full scale at the corner, with the trim code chosen at 27 °C on the same
-part, against 2.04 V (`signoff sim signoff/leed.toml trim --corner CORNER`, extracted array with
-the other blocks on the schematic). At tt both columns are the residual of the trim itself.
+part, against 2.04 V. They come from the trim bench in the CI run of commit ff7ef58 (extracted
+array, the other blocks on the schematic). At tt both columns are the residual of the trim
+itself. Before the trim was recentred (`crossings.md`) the same bench gave −3.17 and +9.71 % with
+the ideal IREF and −0.34 and +2.42 % with the poly-referenced one.
 
-The poly-referenced IREF removes about three quarters of the drift at 125 °C and nine tenths at
+The poly-referenced IREF removes about two thirds of the drift at 125 °C and nine tenths at
 −40 °C. The remainder at 125 °C is not the body tempco. Candidates are the resistor heads, whose tempco
 (−430 ppm/K) weighs differently in the short Rf and the long reference resistor, and the drift
 of the mirror ratios between the bias block, the array and the sinks. We have not separated

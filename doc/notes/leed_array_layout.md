@@ -16,6 +16,8 @@ Four position cells are drawn once and placed 100 times:
 | `leed_dummy` | the unary contents with every terminal on VDDA |
 | `leed_diode` | four units and a cascode whose drain is VBP, no switches |
 
+`doc/leed_array.png` is drawn from the GDS by `layout/plot.py` (`make doc/leed_array.png`).
+
 ## Position floorplan
 
 Each position has a VDDA met1 rail (1 um) on its left and bottom edges, with the ntap under the
@@ -54,7 +56,7 @@ passes as VSS and `tb/loop.sp` as 0. The netlist holds 695 devices.
 
 ## Results
 
-`signoff run signoff/leed_array.toml` printed:
+`signoff run signoff/leed_array.toml` in the CI run of commit ff7ef58 printed:
 
 | Check | Result |
 |---|---|
@@ -62,7 +64,8 @@ passes as VSS and `tb/loop.sp` as 0. The netlist holds 695 devices.
 | lvs | PASS, 695 devices and 136 ports match |
 | pex | PASS, capacitance only (the default "c") |
 | lock | PASS |
-| spec | OPEN, array_dnl has no bench yet (listed in `signoff/pending`) |
+| spec | PASS, array_dnl 0.087 to 0.196 LSB over the three corners and two seeds |
+| faults | PASS, array_pitch fails drc and array_swapped_cells fails the tour check |
 
 The area figure is leed_array.area_um2 = 64262. The capacitances below add up every capacitor
 on the net in `build/extracted/leed_array.spice` (from `signoff extract signoff/leed_array.toml

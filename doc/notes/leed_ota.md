@@ -177,7 +177,7 @@ Loop and noise figures are from `signoff sim signoff/leed.toml loop noise --corn
 
 The differential unity-gain frequency rose from 140 to 152 MHz at tt. The tran and power-up
 testbenches were run afterwards with this design at the three corners (`signoff sim
-signoff/leed.toml tran` and `powerup`, schematic), and their figures are in the README. A scratch step of the same deck (code 0 to 255 at
+signoff/leed.toml tran` and `powerup`, schematic), and their figures were quoted in the README of that time. A scratch step of the same deck (code 0 to 255 at
 5 us, 1 ns edges, no logic) gave the same differential settling to 0.5 LSB before and after:
 
 | Corner | Settling before | Settling after | Common-mode excursion before | after |
