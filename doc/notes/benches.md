@@ -46,3 +46,7 @@ full-scale step until the output stays within half an LSB of its value at the en
   static bench, whose summing nodes are held by the TIA, reads 0.039 LSB without mismatch on the
   extracted array with the trapezoidal rule (`signoff sim signoff/leed.toml static --corner
   tt_27C_1v80 --samples 0`).
+- Once the CMFB rework brought the start-up error at tt to 0.29 mV, signoff reported the
+  start_up rows as not measured, because a value that small against a 20 mV limit looks like a
+  figure printed without its prefix. The figures are printed in mV, so the static and powerup
+  benches list `out_cm_err_mv`, `vcm_err_mv` and `late_vcm_err_mv` in `as_printed`.

@@ -73,19 +73,20 @@ leed_array`). Device junctions are not included.
 
 | Net | Wiring C | Largest parts |
 |---|---|---|
-| SUMP | 263 fF | VDDA 109, SUMN 49, VBP 26, VCASP 24 fF |
-| SUMN | 286 fF | VDDA 107, VBP 55, SUMP 49, VCASP 20 fF |
-| VBP | 1154 fF | mostly VDDA and VCASP |
-| VCASP | 720 fF | mostly VDDA and VBP |
-| T, TB, B, BB | 8 to 27 fF | |
+| SUMP | 266 fF | VDDA 115, SUMN 49, VBP 26, VCASP 24 fF |
+| SUMN | 288 fF | VDDA 109, VBP 55, SUMP 49, VSS 25 fF |
+| VBP | 1161 fF | VDDA 715, VCASP 205, VSS 86 fF |
+| VCASP | 745 fF | VDDA 361, VBP 205, VSS 90 fF |
+| T, TB, B, BB | 7 to 27 fF | |
 
-SUMN carries about 24 fF more than SUMP, most of it to VBP (55 against 26 fF). Moving the VBP
+SUMN carries about 22 fF more than SUMP, most of it to VBP (55 against 26 fF). Moving the VBP
 riser from x = 5.5 um to 8.2 um, away from the SUMN branches, left it unchanged. Swapping the
 leaf heights (SUMP at 8.3 um, SUMN at 12.2 um) gave 285 and 273 fF with 61 fF between the two,
 so the drawn version was kept. These replace the wire loads of
 40 fF per summing node that `spice/leed.spice` held before the array was drawn. We ran the loop bench
 (`signoff sim signoff/leed.toml loop`, schematic) once with its wire loads raised to these figures
-(SUMP 263 fF, SUMN 286 fF, VBP 1154 fF, all to ground). `tb/loop.sp` was edited for that run
+(SUMP 263 fF, SUMN 286 fF, VBP 1154 fF, all to ground, as extracted from the first drawing before
+the shield). `tb/loop.sp` was edited for that run
 and restored after it:
 
 | Corner | pm_deg | cm_pm_deg | f_unity |
