@@ -219,29 +219,22 @@ proc cascode_source {} {
 set bottom [lindex $unit_rows 0]
 set top [lindex $unit_rows end]
 
-load leed_unary
-frame
-foreach y $unit_rows { unit $y s }
-vbp_riser $bottom
-source_bar [expr {$bottom - 0.5}] [expr {$top + 0.2}]
-cascode_source
-leg 0 leg
+# A position of four units and one leg. role: the units' role. mode: the leg's mode.
+proc single_leg {cell role mode} {
+    global unit_rows bottom top
+    load $cell
+    frame
+    foreach y $unit_rows { unit $y $role }
+    if {$role eq "s"} { vbp_riser $bottom }
+    source_bar [expr {$bottom - 0.5}] [expr {$top + 0.2}]
+    cascode_source
+    leg 0 $mode
+}
+
+single_leg leed_unary s leg
 taps
-
-load leed_dummy
-frame
-foreach y $unit_rows { unit $y dummy }
-source_bar [expr {$bottom - 0.5}] [expr {$top + 0.2}]
-cascode_source
-leg 0 dummy
-
-load leed_diode
-frame
-foreach y $unit_rows { unit $y s }
-vbp_riser $bottom
-source_bar [expr {$bottom - 0.5}] [expr {$top + 0.2}]
-cascode_source
-leg 0 diode
+single_leg leed_dummy dummy dummy
+single_leg leed_diode s diode
 
 # Binary slot: the two lower units feed the 2-LSB leg, the third the 1-LSB leg, the top one is a dummy.
 load leed_binary
