@@ -273,8 +273,11 @@ def main():
             for trim in (0, MIDDLE, TRIM_CODES - 1):
                 for code in GAIN_CODES:
                     tester.measure(trim, code)
-            tester.full_scale(MIDDLE)
             tester.full_scale(chosen_cold)
+
+            # EVERY CODE, FOR THE DATASHEET
+            for trim in range(TRIM_CODES):
+                tester.full_scale(trim)
             if not estimated_full_scale(tester.tables[temp, "ideal"], TRIM_CODES - 1) > estimated_full_scale(tester.tables[temp, "ideal"], 0):
                 raise TrimError("the full scale does not rise with the trim code, so the search does not hold")
 

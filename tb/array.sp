@@ -2,7 +2,6 @@ LEED unit array alone: its currents at every code into held summing nodes
 .include ../spice/leed_bias.spice
 .include ../spice/leed_array.spice
 
-.param vddd=1.8
 * Gear integration, because the trapezoidal rule leaves the extracted array's wire
 * capacitances ringing after each edge, which read as 0.2 LSB of false DNL.
 .options method=gear
@@ -104,7 +103,6 @@ vb1 b1_drive 0 pulse(0 {vddd} {2*hold-settle} 1n 1n {2*hold-1n} {4*hold})
 rb1 b1_drive B1 1k
 vbb1 bb1_drive 0 pulse({vddd} 0 {2*hold-settle} 1n 1n {2*hold-1n} {4*hold})
 rbb1 bb1_drive BB1 1k
-
 
 * BIAS AND ARRAY
 * IBO feeds the OTA's pfet bias diode, copied here as its load.

@@ -7,8 +7,6 @@ LEED TIA loop gain at mid-code, differential and common mode, by Tian's double i
 .include ../spice/leed_ota.spice
 .include ../spice/leed_tia.spice
 
-.param vddd=1.8
-
 * SUPPLIES AND REFERENCES
 vdda VDDA 0 {vdd}
 vlogic logic_high 0 {vddd}
@@ -223,6 +221,7 @@ meas ac f_unity when loop_db=0 fall=last
 meas ac phase_unity find loop_deg at=f_unity
 let pm = 180 + phase_unity
 set pm_deg = "$&pm"
+wrdata loop.dat loop_db loop_deg
 
 * COMMON MODE, SAME BREAK
 alter iinjp ac = 0
@@ -249,6 +248,7 @@ meas ac cm_f_unity when cm_loop_db=0 fall=last
 meas ac cm_phase_unity find cm_loop_deg at=cm_f_unity
 let cm_pm = 180 + cm_phase_unity
 set cm_pm_deg = "$&cm_pm"
+wrdata cm_loop.dat cm_loop_db cm_loop_deg
 
 * A loop that is not negative at low frequency prints no figure, so its rows fail.
 let dc_deg = abs(ac2.loop_deg[0])

@@ -8,8 +8,6 @@ LEED output noise at mid-code, an estimate from .noise
 .include ../spice/leed_tia.spice
 .include ../spice/leed.spice
 
-.param vddd=1.8
-
 * SUPPLIES AND REFERENCES
 vdda VDDA 0 {vdd}
 iref VDDA IREF dc 10u ac 1

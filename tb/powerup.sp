@@ -9,7 +9,6 @@ LEED start-up from a supply ramp, then codes 0 and 255
 .include ../spice/leed.spice
 .include ../build/logic/leed_logic.spice
 
-.param vddd=1.8
 * KLU halves the time of each iteration on the logic's cells.
 .options klu
 * late=0: IREF and VCM are there before the supplies ramp. late=1: VDDA and VDDD first,

@@ -8,8 +8,6 @@ LEED static linearity: all 256 codes, each settled
 .include ../spice/leed_tia.spice
 .include ../spice/leed.spice
 
-.param vddd=1.8
-
 * SUPPLIES AND REFERENCES
 vdda VDDA 0 {vdd}
 iref VDDA IREF 10u

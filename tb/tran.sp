@@ -9,7 +9,6 @@ LEED whole macro at 10 MS/s with its logic
 .include ../spice/leed.spice
 .include ../build/logic/leed_logic.spice
 
-.param vddd=1.8
 * KLU halves the time of each iteration on the logic's cells.
 .options klu
 
