@@ -44,7 +44,7 @@ test: pytest tourcheck signoff
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 run: all
-	signoff sim signoff/leed.toml static tran loop noise powerup trim --corner $(TYPICAL) --samples 0
+	signoff sim signoff/leed.toml static tran loop noise powerup trim model logic flow --corner $(TYPICAL) --samples 0
 
 # CROSSINGS OF SUPPLY, TEMPERATURE AND PASSIVES
 # Outside CI, which runs every signoff/*.toml, so the configuration sits one folder down.

@@ -11,3 +11,10 @@ $(LOGIC)/leed_logic.json: rtl/leed_logic.sv flow/synth.tcl
 
 $(LOGIC)/leed_logic.spice: $(LOGIC)/leed_logic.json leed/cells_spice.py
 	$(PYTHON) -m leed.cells_spice $< $@
+
+# PLACE AND ROUTE
+# The stock OpenROAD flow on sky130hd, in build/flow, with slack and routing figures at the end.
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m leed.flow

@@ -19,7 +19,7 @@ SETTLE = 200e-9         # from a state's edge to its reading
 STEP_UA = 1.0           # TIA injection step, each side
 SPAN_UA = 31.0          # TIA injection reaches +-SPAN_UA each side, past the trimmed full scale at every corner
 CONDUCTANCE_STEP = 0.05  # V, second hold of the summing nodes
-BASE_STATES = 8         # code 0 held 2 us at the start of each pass, for the held nodes to settle
+BASE_STATES = 16        # code 0 held 4 us at the start of each pass, for the held nodes to settle
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|iteration limit|singular matrix|timestep too small|"
                      r"transient op|not available|unable to open|could not find|no such|cannot compute", re.I)
@@ -86,8 +86,8 @@ def cells_deck(header, netlist, hold_v):
     states = BASE_STATES + model.POSITIONS
     lines = preamble("LEED model block run: position currents and output conductance", header, netlist)
     lines += ["", "* SWITCH LINES",
-              "* Each pass holds code 0 for 2 us, then turns each position on alone. The second pass",
-              "* has the summing nodes 50 mV higher, and the held nodes take about 1.5 us to settle",
+              "* Each pass holds code 0 for 4 us, then turns each position on alone. The second pass",
+              "* has the summing nodes 50 mV higher, and the held nodes take over 2 us to settle",
               "* after that step."]
     for position, name in enumerate(line_names(), 1):
         on = [int(state == BASE_STATES - 1 + position) for state in range(states)] * 2

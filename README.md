@@ -113,6 +113,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `make all` | writes the array netlist from the tour table, draws the array in Magic (`make layout`) and synthesises the logic to kit cells |
 | `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
 | `make run` | simulates the whole DAC at the typical corner and prints every figure |
+| `make flow` | places and routes leed_logic with the stock OpenROAD flow in `build/flow` and prints its slack and routing figures (`doc/notes/leed_logic_flow.md`) |
 | `make crossings` | runs the short benches at the crossings of supply, temperature and passives, and powerup and tran at two of them (outside CI, `doc/notes/crossings.md`) |
 | `make mc` | runs the static bench with 100 fixed seeds at tt_27C_1v80 and ss_m40C_1v70 and writes `doc/mc/static_mc.csv` and `doc/mc/summary.md` (outside CI; `MC_WORKERS` sets the cores, 8 by default) |
 
@@ -126,9 +127,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `design/` | Beverley's tour table |
 | `rtl/` | `leed_logic.sv` |
 | `tb/` | ngspice benches |
-| `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim and mismatch statistics code |
+| `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim, mismatch statistics and flow scripts |
 | `layout/` | Magic script that draws `leed_array`, and the script of its plot |
-| `flow/` | Yosys synthesis script and its make rules |
+| `flow/` | Yosys synthesis script and its make rules, and the OpenROAD flow's configuration, SDC and hooks |
 | `signoff/` | `leed.limits.toml` and `leed_array.limits.toml` (the specification's limits), `leed.toml`, `leed_array.toml`, `pending`, and `crossings/` for `make crossings` |
 | `tests/` | pytest and its cases |
 | `doc/` | design notes, `design_review.rst`, the layout picture and the mismatch statistics in `mc/` |

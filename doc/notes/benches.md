@@ -13,6 +13,9 @@ and trim lines) or 100 Ohm (clock, reset and code) with 1 ns edges, and each out
 | noise | `tb/noise.sp` | `.noise` of V(OUTP, OUTN) at mid-code, 10 Hz to 5 MHz | `vn_uv` |
 | powerup | `tb/powerup.sp` | supplies ramp in 1 us, then mid-code, code 0 and code 255; once with IREF and VCM present, once with them arriving after the supplies | `vcm_err_mv`, `fs_v`, `late_vcm_err_mv`, `vbp_settle_us` (late run, from IREF's arrival at 1.1 us until VBP stays within 2 mV of its value at 6.9 us) |
 | trim | `leed/trim.py` | the production trim search at 27 C and at the corner, with the bench's IREF and again with a poly-referenced IREF | `fs_err_pct`, `range_lo_pct`, `range_hi_pct`, `untrimmed_pct`, `drift_pct`, `drift_polyref_pct` |
+| model | `leed/model_bench.py` | block runs of the core at the corner and seed, the model (`leed/model.py`), and the static deck on the same netlist (see `model.md`) | `inl_diff_lsb`, `sfdr_dbc`, `inl_ratio`, the model's INL, DNL and noise by block, the transistor `.noise` total |
+| logic | `leed/logic_bench.py` | the self-checking testbench `tb/leed_logic_tb.sv` and the reset test `tb/leed_logic_reset_tb.sv` in Icarus, no corners | `failures`, `unknown_outputs` |
+| flow | `leed/flow.py` | the stock OpenROAD flow on leed_logic at the slow and fast sky130_fd_sc_hd corners (`leed_logic_flow.md`), no corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
 | array | `tb/array.sp` | the extracted leed_array alone, biased by the schematic leed_bias at TRIM 16, its summing nodes held at 0.9 V, one transient holding each code 250 ns (in `signoff/leed_array.toml`) | `inl_lsb`, `dnl_lsb`, `lsb_na` of the differential current |
 
 The static figures come from `leed/measure.py static` on the data that the deck writes, and the
@@ -50,3 +53,10 @@ full-scale step until the output stays within half an LSB of its value at the en
   start_up rows as not measured, because a value that small against a 20 mV limit looks like a
   figure printed without its prefix. The figures are printed in mV, so the static and powerup
   benches list `out_cm_err_mv`, `vcm_err_mv` and `late_vcm_err_mv` in `as_printed`.
+- Every deck once set `.param vddd=1.8` after the corner's own parameters, and in ngspice the
+  last `.param` of a name wins. The switch lines of the static, array, noise and loop benches
+  and the logic supply of tran and powerup therefore sat at 1.8 V at ss (1.7 V) and ff (1.9 V).
+  It came to light when the model bench's decks, which take `vddd` from the corner alone, were
+  written beside the static deck. The decks now leave `vddd` to the corner, and the figures in
+  the README come from runs after the change.
+

@@ -1,0 +1,32 @@
+# Planted faults
+
+Each fault is a slip that a designer could make, kept as a patch under `tests/faults/`. Signoff
+applies it to a copy of the project, rebuilds what it touches and reruns the row or command that
+must catch it. The product carries no switch for any of them.
+
+| Fault | Configuration | The slip | Caught by |
+|---|---|---|---|
+| `miller_capacitor` | `leed.toml` | a Miller capacitor of the OTA on the wrong node | row `phase_margin` |
+| `two_lsb_cell` | `leed.toml` | the binary slot draws the second unit of its 2-LSB leg idle, so the leg has one device | row `dnl` |
+| `decoder_threshold` | `leed.toml` | thermometer line 32 turns on at level 33 in the RTL | row `logic_bench` |
+| `array_pitch` | `leed_array.toml` | an array position off the tour pitch | DRC |
+| `array_swapped_cells` | `leed_array.toml` | two unary cells take each other's switch lines | `make tourcheck` |
+
+## How far the two-LSB fault moves the figures
+
+With the patch applied to a copy, at tt_27C_1v80 and mismatch sample 1 on the extracted array
+(`signoff sim ... static`, and the model bench run on the same header and netlist):
+
+| Figure | Without | With |
+|---|---|---|
+| model \|DNL\| (LSB) | 0.085 | 1.065 |
+| model \|INL\| (LSB) | 0.222 | 1.055 |
+| transistor \|INL\| (LSB) | 0.219 | 1.044 |
+| model against transistor INL (LSB) | 0.024 | 0.024 |
+
+Without mismatch the static bench read |DNL| 1.016 LSB and |INL| 0.998 LSB. The code 1 to 2
+step vanishes and the code 3 to 4 step doubles, so DNL sits near −1 and +1 LSB. The gradient
+figures of the model do not move, because they use ideal weights.
+
+The decoder fault gives 110 mismatches in the logic testbench (`python3 -m leed.logic_bench` on
+a patched copy).
