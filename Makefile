@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PLOT_PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_27C_1v80
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all array layout test pytest tourcheck signoff run crossings mc clean
+.PHONY: all array layout test pytest tourcheck signoff run crossings mc plots clean
 
 all: build/gen/leed_array.spice build/layout/leed_array.gds $(wildcard flow/logic.mk)
 
@@ -73,6 +74,13 @@ mc: all
 	-signoff sim signoff/leed.toml static --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_WORKERS) --out $(MC_RUNS)
 	$(PYTHON) -m leed.mc $(MC_RUNS)/spec --config signoff/leed.toml --corners $(MC_CORNERS) --samples $(MC_SAMPLES) \
 		--csv doc/mc/static_mc.csv --summary doc/mc/summary.md
+
+# DATASHEET PLOTS
+# From the last `signoff run signoff/leed.toml`, which leaves its benches' data in SIGNOFF_SPEC.
+SIGNOFF_SPEC := build/signoff/leed/spec
+
+plots:
+	$(PLOT_PYTHON) doc/plots.py $(SIGNOFF_SPEC) doc/plots
 
 clean:
 	rm -rf build

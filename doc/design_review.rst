@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the specification only. Ea
 below gives the failing case that the review worked through, its severity, what we did about
 it and the test or run that covers it now. Runs named ``signoff run`` are the whole sign-off
 in CI (``make test``), which runs every bench at the three corners with the extracted array and
-the other blocks on the schematic. Figures quoted here come from the CI run of commit ff7ef58
+the other blocks on the schematic. Figures quoted here come from the CI run of commit ec701dc
 unless another run is named beside them.
 
 .. list-table::
@@ -63,8 +63,13 @@ unless another run is named beside them.
      - A model built from cell currents alone misses the OTA gain falling over the swing, which
        bows INL by most of the agreement allowed.
      - medium
-     - The model will take the TIA's static transfer as well.
-     - Not built yet. The model and row ``model_agreement`` are on the pending list.
+     - The model takes the TIA's static transfer from a block run that steps a differential
+       current into the summing nodes of the whole core, and the cells' output conductance
+       from a second run with the summing nodes held (``doc/notes/model.md``).
+     - Row ``model_agreement`` at tt with two seeds in ``signoff run`` (model bench). The model
+       and the static deck on the same netlist differ by at most 0.023 and 0.024 LSB at any
+       code. The TIA's transfer alone bows INL by only 0.0004 LSB at tt and 0.001 LSB at ss,
+       far less than the review's 0.13 to 0.17 LSB.
    * - 7
      - Kind models has no DRC or LVS, so the drawn array and its layout fault need a
        configuration of kind analog with locked limits.
@@ -79,13 +84,17 @@ unless another run is named beside them.
        the quantiser.
      - low
      - A coherent tone of 409 cycles in 4096 samples.
-     - Not built yet (model bench, row ``sfdr_gradient``).
+     - Stretch row ``sfdr_gradient`` at every corner in ``signoff run`` (model bench), and a
+       unit test that recovers a spur of known level within 0.1 dB. The tour order gives 62.9 dBc
+       at worst over the gradient directions, the raster order 50.8 dBc.
    * - 9
      - Tour cells 1 to 8 sit in the left half, so the tour-to-raster INL ratio is about 0.30,
        not the 0.25 of the stretch row.
      - low
      - The claim was corrected. No test assumes 0.25.
-     - Not built yet (model bench, row ``tour_over_raster``, a stretch row).
+     - Stretch row ``tour_over_raster`` at every corner in ``signoff run`` (model bench). It
+       prints 0.302 to 0.303 (0.229 against 0.758 LSB at tt), missed as the review expected,
+       and stands in ``signoff/pending``.
    * - 10
      - The sinks' thermal and flicker noise alone exceed their share at 125 °C with L = 2 µm.
      - low

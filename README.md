@@ -38,13 +38,14 @@ voltage, and a 5-bit trim sets the full scale.
 
 ## Results
 
-The figures below come from the CI run of commit ff7ef58 on 2026-12-22 (`.ci/run`, which calls
+The figures below come from the CI run of commit ec701dc on 2026-12-23 (`.ci/run`, which calls
 `make test` and so `signoff run` on both configurations), unless a row names another run. Every
 whole-DAC bench simulates the drawn leed_array as Magic extracts it (capacitance only), with the
 other blocks on the schematic and their estimated wire loads, and the logic as the kit's cells.
-Rows with mismatch give the range over the two fixed seeds. The whole run took 12.5 minutes on
-8 cores and ended SIGNOFF OPEN for `signoff/leed.toml`, with only the parts listed in
-`signoff/pending` open, and SIGNOFF PASS for `signoff/leed_array.toml`.
+Rows with mismatch give the range over the two fixed seeds. The whole run took 20.4 minutes on
+8 cores and ended SIGNOFF PASS for both `signoff/leed.toml` and `signoff/leed_array.toml`, with
+every planted fault caught. What is still open stands in `signoff/pending`, which signoff does not
+judge.
 
 | Row | Limit | tt 27 °C 1.8 V | ss −40 °C 1.7 V | ff 125 °C 1.9 V |
 |---|---|---|---|---|
@@ -70,10 +71,19 @@ Rows with mismatch give the range over the two fixed seeds. The whole run took 1
 | VBP at TRIM 31 (V), own row, two seeds | ≥ 0.35 | 0.630 | 0.429 | 0.873 |
 | cascode gate at TRIM 31 (V), own row, two seeds | ≥ 0.25 | 0.716 to 0.728 | 0.483 to 0.498 | 0.960 to 0.969 |
 | \|DNL\| of the extracted array alone (LSB), two seeds | ≤ 0.5 | 0.105 to 0.168 | 0.122 to 0.196 | 0.087 to 0.140 |
-| model agreement, SFDR under gradients, tour over raster | see the limits | not built | not built | not built |
-| logic testbench, reset test, flow slack and routing | see the limits | not built | not built | not built |
+| model against transistor INL, per code (LSB), two seeds | ≤ 0.2 at tt | 0.023 to 0.024 | | |
+| model: SFDR of a 0.9985 MHz tone under gradients (dBc), stretch | ≥ 60 | 62.90 | 62.89 | 62.90 |
+| model: tour over raster worst \|INL\| under gradients, stretch | ≤ 0.25 | 0.302, missed | 0.302, missed | 0.303, missed |
+| model: output noise beside the transistor `.noise` (µV rms) | printed | 196.8, 196.8 | 200.9, 200.9 | 197.7, 197.7 |
+| logic testbench mismatches, unknown outputs after reset (RTL) | 0, 0 | 0, 0 | | |
+| logic setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 76.5, 0.31 | | |
+| logic detailed-route violations | 0 | 0 | | |
 
-The benches that make each figure are in `doc/notes/benches.md`. The array row is `signoff/leed_array.toml`,
+The model rows come from `leed/model.py` fed by block runs of the same netlist at each corner
+(`doc/notes/model.md`), and the noise figures of the model and of `.noise` are both estimates.
+The logic rows have no transistor corner: the testbenches run the RTL in Icarus, and the flow
+times the routed logic at the kit's slow and fast Liberty corners (`doc/notes/leed_logic_flow.md`).
+The datasheet is `doc/datasheet.md`. The benches that make each figure are in `doc/notes/benches.md`. The array row is `signoff/leed_array.toml`,
 whose drawn array also passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and
 whose two layout faults are caught. The static bench also prints the operating point at full
 scale. At tt with seed 1 it gives an LSB of 8.35 mV at TRIM 16, VBP 0.649 V and 0.392 V across each unit
@@ -104,7 +114,8 @@ output common mode above 20 mV. These and the other open points are in `signoff/
 ## Building and checking
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, Yosys, and Python 3 with NumPy and pytest. `signoff` judges the design against the
+ngspice, Magic, Yosys, Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`), and Python 3 with
+NumPy and pytest. `make plots` also needs matplotlib. `signoff` judges the design against the
 specification's limits in `signoff/leed.limits.toml`. Its last line is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
 
@@ -113,6 +124,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `make all` | writes the array netlist from the tour table, draws the array in Magic (`make layout`) and synthesises the logic to kit cells |
 | `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
 | `make run` | simulates the whole DAC at the typical corner and prints every figure |
+| `make plots` | redraws the datasheet's plots in `doc/plots/` from the last `signoff run signoff/leed.toml` (`PLOT_PYTHON` names a Python with matplotlib) |
 | `make flow` | places and routes leed_logic with the stock OpenROAD flow in `build/flow` and prints its slack and routing figures (`doc/notes/leed_logic_flow.md`) |
 | `make crossings` | runs the short benches at the crossings of supply, temperature and passives, and powerup and tran at two of them (outside CI, `doc/notes/crossings.md`) |
 | `make mc` | runs the static bench with 100 fixed seeds at tt_27C_1v80 and ss_m40C_1v70 and writes `doc/mc/static_mc.csv` and `doc/mc/summary.md` (outside CI; `MC_WORKERS` sets the cores, 8 by default) |
@@ -126,13 +138,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `spice/` | one block a file (`leed_bias`, `leed_array`, `leed_sink`, `leed_ota_core`, `leed_ota_sense`), and the parent levels `leed_ota`, `leed_tia` and `leed` |
 | `design/` | Beverley's tour table |
 | `rtl/` | `leed_logic.sv` |
-| `tb/` | ngspice benches |
-| `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim, mismatch statistics and flow scripts |
+| `tb/` | ngspice benches and the logic's SystemVerilog testbenches |
+| `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim, the model and its bench, the logic testbench runner, mismatch statistics and flow scripts |
 | `layout/` | Magic script that draws `leed_array`, and the script of its plot |
 | `flow/` | Yosys synthesis script and its make rules, and the OpenROAD flow's configuration, SDC and hooks |
 | `signoff/` | `leed.limits.toml` and `leed_array.limits.toml` (the specification's limits), `leed.toml`, `leed_array.toml`, `pending`, and `crossings/` for `make crossings` |
 | `tests/` | pytest and its cases |
-| `doc/` | design notes, `design_review.rst`, the layout picture and the mismatch statistics in `mc/` |
+| `doc/` | `datasheet.md` with its plots in `plots/` (from `plots.py`), design notes, `design_review.rst`, the layout picture and the mismatch statistics in `mc/` |
 
 `spice/leed_array.spice` is generated by `python3 -m leed.array_netlist` from `design/tour.txt`,
 and the sign-off checks that the committed copy equals a fresh one.

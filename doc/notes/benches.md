@@ -53,10 +53,9 @@ full-scale step until the output stays within half an LSB of its value at the en
   start_up rows as not measured, because a value that small against a 20 mV limit looks like a
   figure printed without its prefix. The figures are printed in mV, so the static and powerup
   benches list `out_cm_err_mv`, `vcm_err_mv` and `late_vcm_err_mv` in `as_printed`.
-- Every deck once set `.param vddd=1.8` after the corner's own parameters, and in ngspice the
-  last `.param` of a name wins. The switch lines of the static, array, noise and loop benches
-  and the logic supply of tran and powerup therefore sat at 1.8 V at ss (1.7 V) and ff (1.9 V).
-  It came to light when the model bench's decks, which take `vddd` from the corner alone, were
-  written beside the static deck. The decks now leave `vddd` to the corner, and the figures in
-  the README come from runs after the change.
-
+- Every deck set `.param vddd=1.8` as a default for runs outside signoff. In ngspice the last
+  `.param` of a name wins, and signoff also puts the corner's parameters at the end of each deck
+  it runs, so under signoff the corner's logic supply always held (the run.sp files of the CI run
+  of 2ffade7 at ss_m40C_1v70 end with `.param vddd=1.7`). The model bench reuses the static deck
+  with only the corner's header at its top, where the default would have won and driven the
+  switch lines at 1.8 V at ss and ff. The decks now leave `vddd` to the corner.
