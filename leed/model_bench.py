@@ -17,7 +17,7 @@ NOISE_CODE = 127        # as the transistor noise bench
 HOLD = 250e-9           # each state of the cell and TIA runs
 SETTLE = 200e-9         # from a state's edge to its reading
 STEP_UA = 1.0           # TIA injection step, each side
-SPAN_UA = 31.0          # TIA injection reaches +-SPAN_UA each side, past the trimmed full scale at every corner
+SPAN_UA = 31.0          # TIA injection each side, past the full scale at TRIM 16 at every corner; outputs clip not far beyond
 CONDUCTANCE_STEP = 0.05  # V, second hold of the summing nodes
 BASE_STATES = 16        # code 0 held 4 us at the start of each pass, for the held nodes to settle
 

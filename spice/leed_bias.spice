@@ -38,9 +38,11 @@ xfix_5 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xfix_6 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfix_7 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* TRIM UNIT REFERENCE, 1 UA THROUGH A PFET TURN
+* TRIM UNIT REFERENCE, 1.04 UA THROUGH A PFET TURN
+* The reference unit is 4 % wider than the others, which widens the trim span to about 1.59
+* so that it covers the untrimmed spread of every crossing under mismatch.
 xfdc fd IREF fda VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfd_1 fda refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfd_1 fda refg VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=4 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 xfp1 fd fd VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfp2 trg fd VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrc trg IREF tra VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,18 +54,18 @@ xtr_5 tra trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.5
 xtr_6 tra trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtr_7 tra trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* FIXED PART OF I_M, 6/7 UA FROM TRIM UNITS
-* Six trim units stay on, so I_M = 7 6/7 uA + code/7 uA. This centres the 5-bit range on the
-* spread of Rf, so the trim still reaches 2.04 V at ff and 125 C with res high.
-xtfc mi IREF tfa VSS sky130_fd_pr__nfet_01v8 w=0.72 l=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+* FIXED PART OF I_M, FIVE TRIM UNITS
+* Five trim units stay on, so I_M = 7 uA + (5 + code) x 1.04/7 uA. This centres the 5-bit range
+* on the spread of Rf, so the trim reaches 2.04 V from ff, 125 C with res high to ss, -40 C
+* with res low.
+xtfc mi IREF tfa VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xtf_1 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtf_2 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtf_3 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtf_4 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtf_5 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtf_6 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* TRIM BANK, BIT K IS 2^K UNITS OF 1/7 UA
+* TRIM BANK, BIT K IS 2^K UNITS OF 1.04/7 UA
 xsw0 mi TRIM0 tbs0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtb0c tbs0 IREF tba0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtb0_1 tba0 trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58

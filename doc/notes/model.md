@@ -58,13 +58,13 @@ not enter either.
 
 ## Results
 
-From `signoff sim signoff/leed.toml model --corner tt_27C_1v80`, mismatch sample 1, extracted
-array:
+From the model bench in the CI run of commit ec701dc at tt_27C_1v80, mismatch sample 1,
+extracted array:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| largest per-code INL difference (LSB) | 0.024 | |
-| \|INL\| (LSB) | 0.222 | 0.219 |
+| largest per-code INL difference (LSB) | 0.023 | |
+| \|INL\| (LSB) | 0.221 | 0.219 |
 | \|DNL\| (LSB) | 0.085 | |
 | unit current spread, one sigma (%) | 0.92 | |
 | \|INL\| of the TIA alone on ideal cells (LSB) | 0.0004 | |
@@ -79,7 +79,9 @@ The OTA's gain over the swing bows INL by under 0.001 LSB, far less than the pla
 almost all of the agreement rests on the cell currents. The tour order holds the gradients to
 about a third of the raster order's INL, not the quarter of the stretch row, as the plan's
 review worked out by hand (0.30), because the tour's first cells lie in the left half. The
-figures of the other corners and of the second seed are in the README, from CI.
+figures of the other corners and of the second seed are in the README. Without mismatch the
+model and the transistors still differ by 0.022 to 0.024 LSB at the three corners, so most of
+the difference is systematic and not the model's reading of the seed.
 
 ## Failures met
 
