@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the specification only. Ea
 below gives the failing case that the review worked through, its severity, what we did about
 it and the test or run that covers it now. Runs named ``signoff run`` are the whole sign-off
 in CI (``make test``), which runs every bench at the three corners with the extracted array and
-the other blocks on the schematic. Figures quoted here come from the CI run of commit ec701dc
+the other blocks on the schematic. Figures quoted here come from the CI run of commit b6f1e84
 unless another run is named beside them.
 
 .. list-table::
@@ -26,7 +26,7 @@ unless another run is named beside them.
        2 pF loads, by double injection at the OTA outputs.
      - Rows ``phase_margin`` and ``settling`` at every corner in ``signoff run`` (loop and tran
        benches). The margin is 71.7° at tt, 78.9° at ss and 63.8° at ff, and a full-scale step
-       settles in 47.9, 64.1 and 33.2 ns.
+       settles in 47.9, 64.0 and 33.2 ns.
    * - 2
      - At ss with Rf high, TRIM 31 needs each output near 1.6 V on a 1.7 V supply, so a range
        taken from codes 0 and 255 reads the clipping stage, not the trim.
@@ -42,21 +42,23 @@ unless another run is named beside them.
      - Unit devices of W/L 1.4/7 with a pfet_01v8_lvt cascode and a triode-referenced VCASP
        stack. VBP and VCASP are measured at TRIM 31, where the currents are largest.
      - Own rows ``bias_vbp`` (VBP ≥ 0.35 V) and ``bias_cascode_gate`` (VCASP ≥ 0.25 V) in
-       ``signoff run`` (static bench). With two seeds they are at least 0.429 V and 0.483 V,
+       ``signoff run`` (static bench). With two seeds they are at least 0.429 V and 0.489 V,
        both at ss.
    * - 4
      - A binary bank about code 16 gives 16 steps down and 15 up, so ±22 % in steps of 1.6 %
        cannot hold, and 1.6 % steps leave a residual near 1 %.
      - medium
-     - Steps of 1/7 µA on an 8 µA fixed part (about 1.4 % of the code-16 current).
+     - Steps of 1/7 µA on an 8 µA fixed part (about 1.4 % of the code-16 current), now 1.04/7 µA
+       steps about 1.47 % apart after finding 18.
      - Rows ``full_scale_trimmed``, ``trim_down`` and ``trim_up`` in ``signoff run``. The
-       residual is −0.28 % at tt and at most +0.58 % (ff).
+       residual is −0.55 % at tt, −0.63 % at ss and +0.51 % at ff, and the range −23.1 to
+       +21.7 % at tt.
    * - 5
      - At res low and −40 °C the untrimmed full scale falls to 1.69 V, under the floor of
        ``start_up_full_scale``.
      - medium
      - Code 16 sits above 2.04 V, +4.0 % at tt since the recentring of finding 18.
-     - Row ``start_up_full_scale`` at the three corners in ``signoff run`` (2.024 to
+     - Row ``start_up_full_scale`` at the three corners in ``signoff run`` (2.021 to
        2.295 V). The crossing of res low with −40 °C gives 1.740 V in ``make crossings``
        (``doc/notes/crossings.md``, run R5).
    * - 6
@@ -67,8 +69,8 @@ unless another run is named beside them.
        current into the summing nodes of the whole core, and the cells' output conductance
        from a second run with the summing nodes held (``doc/notes/model.md``).
      - Row ``model_agreement`` at tt with two seeds in ``signoff run`` (model bench). The model
-       and the static deck on the same netlist differ by at most 0.023 and 0.024 LSB at any
-       code. The TIA's transfer alone bows INL by only 0.0004 LSB at tt and 0.001 LSB at ss,
+       and the static deck on the same netlist differ by at most 0.024 LSB at any code with
+       either seed. The TIA's transfer alone bows INL by only 0.0004 LSB at tt and 0.001 LSB at ss,
        far less than the review's 0.13 to 0.17 LSB.
    * - 7
      - Kind models has no DRC or LVS, so the drawn array and its layout fault need a
@@ -77,7 +79,7 @@ unless another run is named beside them.
      - ``signoff/leed_array.toml`` (kind analog) holds the drawn array with the locked row
        ``array_dnl`` and the faults ``array_pitch`` and ``array_swapped_cells``.
      - drc, lvs, pex, row ``array_dnl`` and both faults in ``signoff run
-       signoff/leed_array.toml``. The extracted array gives |DNL| of 0.087 to 0.196 LSB over the
+       signoff/leed_array.toml``. The extracted array gives |DNL| of 0.076 to 0.196 LSB over the
        corners and both seeds.
    * - 8
      - An exact 1 MHz tone at 10 MS/s repeats every 10 samples, so the SFDR row would measure
@@ -151,7 +153,7 @@ unless another run is named beside them.
      - The VBP settling time after IREF arrives was quoted from a scratch run that was not kept.
      - low
      - The powerup bench prints ``vbp_settle_us`` from its late-reference run.
-     - Figure ``powerup.vbp_settle_us`` at every corner in ``signoff run``: 4.60, 4.72 and 4.41 µs at tt, ss and ff.
+     - Figure ``powerup.vbp_settle_us`` at every corner in ``signoff run``: 4.59, 4.71 and 4.41 µs at tt, ss and ff.
    * - 17
      - A part trimmed at 27 °C drifts by +9.7 % at 125 °C and −3.2 % at −40 °C with the
        bench's ideal IREF, mostly from the body tempco of res_high_po in Rf.
@@ -164,23 +166,28 @@ unless another run is named beside them.
      - Crossing ff, 125 °C with res and cap high: Rf is 30 % above nominal on a flat IREF, and even
        TRIM 0 leaves the full scale 1.67 % high.
      - medium
-     - The trim is recentred. Six trim units stay on and the fixed part is 7 µA, so
-       I_M = 7 6/7 µA + code/7 µA and every crossing trims to within 0.6 %.
-     - ``make crossings`` (``doc/notes/crossings.md``, run R3), outside CI. Listed as
-       ``crossing_trim_rc_high`` in ``signoff/pending``.
+     - The trim is recentred and widened. Five trim units stay on, the fixed part is 7 µA and
+       each unit is 1.04/7 µA, so I_M = 7 µA + (5 + code) × 1.04/7 µA. The first recentring (six
+       units of 1/7 µA) held every crossing without mismatch but missed by +1.01 % with one seed
+       at ff, 125 °C, 1.9 V with res high, which the wider step mends.
+     - ``make crossings`` (``doc/notes/crossings.md``, runs R3, R6 and R8), outside CI. With two
+       seeds every crossing trims to within −0.74 and +0.88 %.
    * - 19
      - Crossings ff, 125 °C, 1.7 V with res high and ss, −40 °C with res low: the untrimmed full
        scale spans a ratio of 1.51, wider than the 1.50 of the start-up window.
      - medium
      - None in this design. A reference current drawn through res_high_po would cancel most of
        the spread (``doc/notes/full_scale_drift.md``), which the SoC's reference decides.
-     - ``make crossings`` (run R5), outside CI. Listed as ``crossing_start_up_full_scale``.
+     - ``make crossings`` (runs R5 and R7), outside CI. Lowering the middle code by 1.4 % (R7)
+       still gave 2.583 V against 2.55 V and cost the trim its reach at the other crossing, so
+       it was not kept. Listed as ``crossing_start_up_full_scale``.
    * - 20
      - With mismatch at the crossings the trim range fell to +18.8 % and −19.9 %, while the trim
        rows are judged without mismatch.
      - medium
-     - None yet. The trim's step or its bit count sets the range.
-     - ``make crossings`` (run R1), outside CI. Listed as ``trim_range_mismatch``.
+     - The recentring of finding 18 brought the range back (+20.00 % at worst with two seeds,
+       R6), and the wider step of 1.04/7 µA gives +20.77 % and −22.07 % at worst.
+     - ``make crossings`` (runs R6 and R8), outside CI.
    * - 21
      - The first drawn array coupled each T line to VCASP about ten times as strongly as its TB
        line, so a full-scale step kicked VCASP by 54 mV and the DAC settled in 161 ns at ss.

@@ -38,11 +38,11 @@ voltage, and a 5-bit trim sets the full scale.
 
 ## Results
 
-The figures below come from the CI run of commit ec701dc on 2026-12-23 (`.ci/run`, which calls
+The figures below come from the CI run of commit b6f1e84 on 2026-12-23 (`.ci/run`, which calls
 `make test` and so `signoff run` on both configurations), unless a row names another run. Every
 whole-DAC bench simulates the drawn leed_array as Magic extracts it (capacitance only), with the
 other blocks on the schematic and their estimated wire loads, and the logic as the kit's cells.
-Rows with mismatch give the range over the two fixed seeds. The whole run took 20.4 minutes on
+Rows with mismatch give the range over the two fixed seeds. The whole run took 22.6 minutes on
 8 cores and ended SIGNOFF PASS for both `signoff/leed.toml` and `signoff/leed_array.toml`, with
 every planted fault caught. What is still open stands in `signoff/pending`, which signoff does not
 judge.
@@ -50,43 +50,49 @@ judge.
 | Row | Limit | tt 27 °C 1.8 V | ss −40 °C 1.7 V | ff 125 °C 1.9 V |
 |---|---|---|---|---|
 | function, code error (LSB) | ≤ 1 | 0.123 | 0.127 | 0.118 |
-| settling of a full-scale step (ns) | ≤ 80 | 47.9 | 64.1 | 33.2 |
+| settling of a full-scale step (ns) | ≤ 80 | 47.9 | 64.0 | 33.2 |
 | power (mW) | ≤ 4 at tt | 2.42 | | |
-| \|DNL\| (LSB), two seeds | ≤ 0.5 | 0.090 to 0.167 | 0.104 to 0.196 | 0.075 to 0.139 |
-| \|INL\| (LSB), two seeds | ≤ 1.0 | 0.198 to 0.219 | 0.232 to 0.256 | 0.165 to 0.183 |
-| full scale after trim (%) | ±1 | −0.28 | −0.03 | +0.58 |
-| trim range down (%) | ≤ −20 | −22.1 | −22.1 | −22.3 |
-| trim range up (%) | ≥ 20 | +20.8 | +20.8 | +21.1 |
-| full scale untrimmed (%) | printed | +4.0 | +12.4 | −0.8 |
-| full-scale drift from a 27 °C trim (%) | printed | −0.3 | −3.1 | +9.0 |
-| the same with a poly-referenced IREF (%) | printed | −0.5 | −0.3 | +2.9 |
+| \|DNL\| (LSB), two seeds | ≤ 0.5 | 0.082 to 0.127 | 0.096 to 0.149 | 0.068 to 0.106 |
+| \|INL\| (LSB), two seeds | ≤ 1.0 | 0.370 to 0.482 | 0.434 to 0.566 | 0.308 to 0.402 |
+| full scale after trim (%) | ±1 | −0.55 | −0.63 | +0.51 |
+| trim range down (%) | ≤ −20 | −23.1 | −23.2 | −23.3 |
+| trim range up (%) | ≥ 20 | +21.7 | +21.8 | +22.1 |
+| full scale untrimmed (%) | printed | +4.0 | +12.4 | −1.0 |
+| full-scale drift from a 27 °C trim (%) | printed | −0.5 | −3.9 | +9.3 |
+| the same with a poly-referenced IREF (%) | printed | +0.7 | −0.5 | +2.5 |
 | phase margin (°) | ≥ 55 | 71.7 | 78.9 | 63.8 |
 | common-mode phase margin (°) | ≥ 45 | 58.8 | 63.8 | 51.5 |
 | start-up common-mode error (mV) | ≤ 20 | 0.3 | 6.3 | 5.5 |
-| start-up full scale (V) | 1.70 to 2.55 | 2.124 | 2.295 | 2.025 |
+| start-up full scale (V) | 1.70 to 2.55 | 2.122 | 2.295 | 2.022 |
 | start-up with IREF and VCM late (mV), own row | ≤ 20 | 0.3 | 6.3 | 5.5 |
-| VBP settling after IREF arrives (µs) | printed | 4.60 | 4.72 | 4.41 |
-| output noise, 10 Hz to 5 MHz (µV rms), an estimate from .noise | ≤ 300 | 196.8 | 200.9 | 197.7 |
-| output common mode − VCM at codes 0, 128, 255 (mV), own row, two seeds | ≤ 20 | 4.9 to 7.3 | 6.0 to 14.7 | 1.6 to 8.6 |
-| VBP at TRIM 31 (V), own row, two seeds | ≥ 0.35 | 0.630 | 0.429 | 0.873 |
-| cascode gate at TRIM 31 (V), own row, two seeds | ≥ 0.25 | 0.716 to 0.728 | 0.483 to 0.498 | 0.960 to 0.969 |
-| \|DNL\| of the extracted array alone (LSB), two seeds | ≤ 0.5 | 0.105 to 0.168 | 0.122 to 0.196 | 0.087 to 0.140 |
+| VBP settling after IREF arrives (µs) | printed | 4.59 | 4.71 | 4.41 |
+| output noise, 10 Hz to 5 MHz (µV rms), an estimate from .noise | ≤ 300 | 196.8 | 200.9 | 197.6 |
+| output common mode − VCM at codes 0, 128, 255 (mV), own row, two seeds | ≤ 20 | 4.3 to 6.2 | 12.7 to 12.8 | 1.6 to 3.6 |
+| VBP at TRIM 31 (V), own row, two seeds | ≥ 0.35 | 0.630 to 0.633 | 0.429 to 0.432 | 0.873 to 0.876 |
+| cascode gate at TRIM 31 (V), own row, two seeds | ≥ 0.25 | 0.720 to 0.730 | 0.489 to 0.499 | 0.962 to 0.971 |
+| \|DNL\| of the extracted array alone (LSB), two seeds | ≤ 0.5 | 0.091 to 0.167 | 0.106 to 0.196 | 0.076 to 0.139 |
 | model against transistor INL, per code (LSB), two seeds | ≤ 0.2 at tt | 0.023 to 0.024 | | |
 | model: SFDR of a 0.9985 MHz tone under gradients (dBc), stretch | ≥ 60 | 62.90 | 62.89 | 62.90 |
 | model: tour over raster worst \|INL\| under gradients, stretch | ≤ 0.25 | 0.302, missed | 0.302, missed | 0.303, missed |
-| model: output noise beside the transistor `.noise` (µV rms) | printed | 196.8, 196.8 | 200.9, 200.9 | 197.7, 197.7 |
+| model: output noise beside the transistor `.noise` (µV rms) | printed | 196.8, 196.8 | 200.9, 200.9 | 197.6, 197.6 |
 | logic testbench mismatches, unknown outputs after reset (RTL) | 0, 0 | 0, 0 | | |
 | logic setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 76.5, 0.31 | | |
 | logic detailed-route violations | 0 | 0 | | |
+
+Commit b6f1e84 widened the trim step and changed the bias devices, which moves ngspice's
+mismatch draws, so each seed is now another part than in the earlier runs. With the same
+array, the worst |INL| of the two seeds rose from 0.256 to 0.566 LSB, and the model still
+tracks each seed to within 0.024 LSB.
 
 The model rows come from `leed/model.py` fed by block runs of the same netlist at each corner
 (`doc/notes/model.md`), and the noise figures of the model and of `.noise` are both estimates.
 The logic rows have no transistor corner: the testbenches run the RTL in Icarus, and the flow
 times the routed logic at the kit's slow and fast Liberty corners (`doc/notes/leed_logic_flow.md`).
-The datasheet is `doc/datasheet.md`. The benches that make each figure are in `doc/notes/benches.md`. The array row is `signoff/leed_array.toml`,
-whose drawn array also passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and
+The datasheet is `doc/datasheet.md`. The benches that make each figure are in
+`doc/notes/benches.md`. The array row is `signoff/leed_array.toml`, whose drawn array also
+passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and
 whose two layout faults are caught. The static bench also prints the operating point at full
-scale. At tt with seed 1 it gives an LSB of 8.35 mV at TRIM 16, VBP 0.649 V and 0.392 V across each unit
+scale. At tt with seed 1 it gives an LSB of 8.05 mV at TRIM 16, VBP 0.653 V and 0.379 V across each unit
 device. The powerup bench reads its outputs from 6.94 µs because VBP needs up to 4.7 µs after
 IREF arrives, as the table shows.
 

@@ -8,7 +8,7 @@ semi-magic knight tour, so a process gradient spreads across every code instead 
 along it. A fully differential transimpedance amplifier with 20 kΩ feedback turns the 51 µA full
 scale into the output voltage, and a 5-bit trim sets the full scale in production.
 
-All figures below come from the CI run of commit ec701dc (`.ci/run`, which runs `signoff run` on
+All figures below come from the CI run of commit b6f1e84 (`.ci/run`, which runs `signoff run` on
 `signoff/leed.toml`) unless a row names another run. The source column says what made each one:
 
 - **extracted**: transistors in ngspice, with the drawn leed_array as Magic extracts it
@@ -54,26 +54,26 @@ TRIM is 16 unless a row says otherwise.
 | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
 | resolution | | 8 | | | bit | |
-| \|DNL\|, two seeds | 0.075 | 0.090, 0.167 | 0.196 | ≤ 0.5 | LSB | extracted, static |
-| \|INL\|, endpoint, two seeds | 0.165 | 0.219, 0.198 | 0.256 | ≤ 1.0 | LSB | extracted, static |
-| LSB at TRIM 16 | 7.94 | 8.35 | 9.02 | | mV | extracted, static |
+| \|DNL\|, two seeds | 0.068 | 0.082, 0.127 | 0.149 | ≤ 0.5 | LSB | extracted, static |
+| \|INL\|, endpoint, two seeds | 0.308 | 0.482, 0.370 | 0.566 | ≤ 1.0 | LSB | extracted, static |
+| LSB at TRIM 16, two seeds | 7.72 | 8.05, 8.23 | 8.87 | | mV | extracted, static |
 | code error at 10 MS/s, end of each period | 0.118 | 0.123 | 0.127 | ≤ 1.0 | LSB | extracted, tran |
-| full-scale step settling to 0.5 LSB | 33.2 | 47.9 | 64.1 | ≤ 80 | ns | extracted, tran |
+| full-scale step settling to 0.5 LSB | 33.2 | 47.9 | 64.0 | ≤ 80 | ns | extracted, tran |
 | power, VDDA plus VDDD, at 10 MS/s | | 2.42 | | ≤ 4 at tt | mW | extracted, tran |
-| full scale untrimmed, against 2.04 V | −0.8 | +4.0 | +12.4 | printed | % | extracted, trim |
-| full scale after trim at the corner | −0.28 | −0.28 | +0.58 | ±1 | % | extracted, trim |
-| trim range down, TRIM 0 against 16 | −22.3 | −22.1 | −22.1 | ≤ −20 | % | extracted, trim |
-| trim range up, TRIM 31 against 16 | +20.8 | +20.8 | +21.1 | ≥ +20 | % | extracted, trim |
-| full-scale drift of a part trimmed at 27 °C | −3.1 | −0.3 | +9.0 | printed | % | extracted, trim |
-| the same on a poly-referenced IREF | −0.3 | −0.5 | +2.9 | printed | % | extracted, trim |
+| full scale untrimmed, against 2.04 V | −1.0 | +4.0 | +12.4 | printed | % | extracted, trim |
+| full scale after trim at the corner | −0.63 | −0.55 | +0.51 | ±1 | % | extracted, trim |
+| trim range down, TRIM 0 against 16 | −23.3 | −23.1 | −23.1 | ≤ −20 | % | extracted, trim |
+| trim range up, TRIM 31 against 16 | +21.7 | +21.7 | +22.1 | ≥ +20 | % | extracted, trim |
+| full-scale drift of a part trimmed at 27 °C | −3.9 | −0.5 | +9.3 | printed | % | extracted, trim |
+| the same on a poly-referenced IREF | −0.5 | +0.7 | +2.5 | printed | % | extracted, trim |
 | differential loop phase margin | 63.8 | 71.7 | 78.9 | ≥ 55 | ° | extracted, loop |
 | common-mode loop phase margin | 51.5 | 58.8 | 63.8 | ≥ 45 | ° | extracted, loop |
 | output noise, 10 Hz to 5 MHz, mid-code | 196.8 | 196.8 | 200.9 | ≤ 300 | µV rms | extracted, noise (`.noise` estimate) |
-| output common mode − VCM at codes 0, 128, 255, two seeds | 1.6 | 4.9 to 7.3 | 14.7 | ≤ 20 | mV | extracted, static |
+| output common mode − VCM at codes 0, 128, 255, two seeds | 1.6 | 4.3 to 6.2 | 12.8 | ≤ 20 | mV | extracted, static |
 | common-mode error after power-up | 0.29 | 0.29 | 6.33 | ≤ 20 | mV | extracted, powerup |
-| full scale right after power-up | 2.024 | 2.124 | 2.295 | 1.70 to 2.55 | V | extracted, powerup |
-| VBP settling after IREF arrives | 4.41 | 4.60 | 4.72 | printed | µs | extracted, powerup |
-| model against transistor INL, per code, two seeds | | 0.023, 0.024 | | ≤ 0.2 at tt | LSB | model and extracted |
+| full scale right after power-up | 2.021 | 2.122 | 2.295 | 1.70 to 2.55 | V | extracted, powerup |
+| VBP settling after IREF arrives | 4.41 | 4.59 | 4.71 | printed | µs | extracted, powerup |
+| model against transistor INL, per code, two seeds | | 0.024, 0.024 | | ≤ 0.2 at tt | LSB | model and extracted |
 | SFDR, 0.9985 MHz full-scale tone, with gradients | 62.89 | 62.90 | 62.90 | ≥ 60, stretch | dBc | model |
 | tour over raster worst \|INL\|, with gradients | 0.3024 | 0.3024 | 0.3026 | ≤ 0.25, stretch | | model |
 | logic testbench mismatches, unknown outputs after reset | | 0, 0 | | 0 | | RTL |
@@ -97,13 +97,13 @@ INL to within 0.024 LSB at every code.
 ![Full-scale steps](plots/step.png)
 
 Full-scale steps at tt from the clock edge that launches them, whole macro with its logic (tran
-bench). The steps settle to 0.5 LSB in 45.4 ns rising and 47.9 ns falling.
+bench). The full-scale steps settle to 0.5 LSB within 47.9 ns.
 
 ## Production trim
 
-The trim sets the differential full scale to 2.04 V at the tester's temperature. TRIM adds 1/7 µA
-a code to the 7 6/7 µA that sets the cell current, so each code moves the full scale by about
-1.4 %. The procedure, which `leed/trim.py` runs on the transistors, is:
+The trim sets the differential full scale to 2.04 V at the tester's temperature. TRIM adds
+0.149 µA a code to the 7.74 µA that sets the cell current, so each code moves the full scale by
+about 1.47 % and TRIM 16 sits near 4 % above 2.04 V at tt. The procedure, which `leed/trim.py` runs on the transistors, is:
 
 1. Set TRIM to a candidate code and measure V(OUTP) − V(OUTN) at codes 0 and 255. The full scale
    is their difference.
@@ -115,14 +115,14 @@ The log of the tt run, trimmed and measured at 27 °C:
 
 ```
 target 2.04 V differential, trimmed at 27 C, measured at 27 C
-27 C ideal IREF trim 12  full scale 2.00478 V
-27 C ideal IREF trim 13  full scale 2.03432 V
-27 C ideal IREF trim 14  full scale 2.06369 V
-27 C ideal IREF trim 16  full scale 2.12231 V  from the gain 2.12234 V
-chosen trim code 13 at 27 C, residual -0.278 %
+27 C ideal IREF trim 12  full scale 1.99794 V
+27 C ideal IREF trim 13  full scale 2.02883 V
+27 C ideal IREF trim 14  full scale 2.05954 V
+27 C ideal IREF trim 16  full scale 2.12081 V  from the gain 2.12084 V
+chosen trim code 13 at 27 C, residual -0.547 %
 ```
 
-The chosen codes are 13 at tt, 8 at ss and 17 at ff, with residuals of −0.28, −0.03 and +0.58 %.
+The chosen codes are 13 at tt, 8 at ss and 17 at ff, with residuals of −0.55, −0.63 and +0.51 %.
 The bench also measures every code for the plot below (`trim.log` in each corner's run folder).
 
 ![Full scale against trim code](plots/trim.png)
@@ -140,11 +140,11 @@ after IREF is present.
 
 ## Full-scale drift and the IREF
 
-With a flat 10 µA IREF, a part trimmed at 27 °C drifts by −3.1 % at −40 °C and +9.0 % at 125 °C,
+With a flat 10 µA IREF, a part trimmed at 27 °C drifts by −3.9 % at −40 °C and +9.3 % at 125 °C,
 because the full scale is IREF times a res_high_po feedback resistor, whose body rises by about
 514 ppm/K. An SoC reference that forces a band-gap voltage across a res_high_po of its own and
 mirrors that current into IREF makes IREF fall as Rf rises, so the product holds. On such an
-IREF the same parts drift by −0.3 % and +2.9 % (the trim bench's second IREF, 1.2 V across
+IREF the same parts drift by −0.5 % and +2.5 % (the trim bench's second IREF, 1.2 V across
 about 120 kΩ of res_high_po). The rest at 125 °C has not been separated. The resistor heads,
 whose tempco weighs differently in the short Rf and the long reference resistor, and the drift
 of the mirror ratios are the candidates (`notes/full_scale_drift.md`).
@@ -158,13 +158,13 @@ cells is not in them. The model builds the total from each block's noise and the
 
 | Block | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| sinks | 144.3 | 149.5 | 142.7 | µV rms |
-| unit cells | 118.9 | 122.2 | 117.9 | µV rms |
+| sinks | 144.3 | 149.5 | 142.6 | µV rms |
+| unit cells | 118.8 | 122.2 | 117.8 | µV rms |
 | feedback resistors | 54.0 | 49.6 | 59.6 | µV rms |
 | OTA with its CMFB | 29.3 | 24.8 | 35.9 | µV rms |
 | bias | 3.0 | 3.4 | 2.7 | µV rms |
-| model total | 196.84 | 200.94 | 197.71 | µV rms |
-| transistor `.noise` | 196.84 | 200.94 | 197.71 | µV rms |
+| model total | 196.79 | 200.94 | 197.63 | µV rms |
+| transistor `.noise` | 196.79 | 200.94 | 197.63 | µV rms |
 
 Model runs without mismatch. The bias noise is common mode at mid-code, which is why it hardly
 shows.
@@ -197,4 +197,4 @@ tour order inside a dummy ring, with the VBP diode at the ring's corners.
 
 `doc/plots.py` makes the plots from a `signoff run` spec folder (`make plots`, which needs
 matplotlib), and `layout/plot.py` the picture of the array (`make doc/leed_array.png`). The plots
-above come from the CI run of commit ec701dc.
+above come from the CI run of commit b6f1e84.

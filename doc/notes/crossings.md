@@ -5,9 +5,10 @@ fast devices with hot, the high supply and low passives. The specification's ran
 (1.7 to 1.9 V, -40 to 125 C) also allow other pairings. We ran each block's short benches once at
 those crossings, outside CI, with `make crossings`. Its configuration,
 `signoff/crossings/leed_crossings.toml`, includes `signoff/leed.toml` and adds five corners. It
-sits one folder down because CI runs every `signoff/*.toml`. Every figure in this note is from
-the schematic with the array's estimated wire loads, because the runs were made before the
-drawn array was merged. The OTA is the one-to-one CMFB design.
+sits one folder down because CI runs every `signoff/*.toml`. Runs R1 to R5 simulated the
+schematic with the array's estimated wire loads, because they were made before the drawn array
+was merged, and R6 to R8 the drawn array as Magic extracts it. The OTA is the one-to-one CMFB
+design.
 
 ## Corners
 
@@ -126,11 +127,56 @@ quoted it then.
   seed after the mend need not be the same part as before it. VBP at TRIM 31, which the lower
   current should raise, fell by 2 mV at ss_m40C_1v70_rc_low.
 
-With the mend the trimmed full scale holds at every corner and crossing, and the mend is now
-part of `spice/leed_bias.spice`. The case is not a corner of `signoff/leed.toml`, because every
-row of the configuration would run there and start_up_full_scale cannot hold there (below). It
-stays in `signoff/crossings/leed_crossings.toml`, `make crossings` reruns it, and
-`signoff/pending` lists it.
+With the mend the trimmed full scale held at every corner and crossing without mismatch. The
+case is not a corner of `signoff/leed.toml`, because every row of the configuration would run
+there and start_up_full_scale cannot hold there (below). It stays in
+`signoff/crossings/leed_crossings.toml`, and `make crossings` reruns it.
+
+## Trim under mismatch
+
+The runs above, and R1, simulated the array on the schematic. R6 reran the trim at the crossings
+with seeds 1 and 2 on the drawn array as extracted, with the mend in place. The range now held
+at every crossing (range_hi_pct at least +20.00 %, at ss_m40C_1v70_rc_low seed 1), but at
+ff_125C_1v90_rc_high seed 2 the part read +29.2 % untrimmed and TRIM 0 still left it +1.01 %
+high. The trim span of 1.55 covered the crossings' untrimmed spread without mismatch, but the
+seeds widened that spread and the centre sat 0.4 % too high for the part at the top.
+
+Two changes were tried in scratch copies of `spice/leed_bias.spice`:
+
+- R7: five always-on units instead of six (TRIM 16 about 1.4 % lower), with a four times larger
+  turn for the trim units. At ss_m40C_1v70_rc_low seeds 1 and 2 read −19.0 and −18.7 %
+  untrimmed, and TRIM 31 could no longer reach 2.04 V (fs_err_pct −1.69 and −1.19 %). The
+  larger turn did not narrow the range's spread over two seeds either (range_hi_pct +20.49 and
+  +21.46 % with the turn alone, against +20.00 and +20.78 % without).
+- R8, kept: five always-on units and a trim unit 4 % larger, from a reference unit of W=2.08
+  against the others' 2.0. I_M = 7 uA + (5 + code) × 1.04/7 uA, so TRIM 16 stays within 0.2 % of
+  the mended design while the span grows from 1.55 to 1.59 and each step to about 1.47 % of the
+  full scale.
+
+| Corner | fs_err_pct R8, no mismatch | seeds 1 and 2, least and greatest | range_lo_pct worst | range_hi_pct worst | untrimmed_pct, no mismatch |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | −0.55 | −0.64, +0.65 | −22.28 | +21.03 | +3.96 |
+| ss_m40C_1v70 | −0.63 | −0.74, −0.59 | −22.29 | +21.04 | +12.45 |
+| ff_125C_1v90 | +0.51 | +0.02, +0.41 | −22.50 | +21.37 | −0.97 |
+| ff_125C_1v70 | −0.08 | −0.54, −0.13 | −22.53 | +21.36 | −1.55 |
+| ss_m40C_1v70_rc_low | +0.06 | −0.22, +0.13 | −22.07 | +20.77 | −14.73 |
+| ss_125C_1v90_rc_low | −0.16 | −0.53, −0.37 | −22.57 | +21.40 | −3.12 |
+| ff_125C_1v90_rc_high | +0.75 | −0.72, +0.57 | −22.56 | +21.38 | +28.72 |
+| ff_125C_1v70_rc_high | +0.41 | +0.24, +0.88 | −22.55 | +21.34 | +28.28 |
+
+The worst columns are over all three runs of a corner. Every trim row now holds at every corner
+and crossing, with and without mismatch. The larger step costs residual: the worst is +0.88 %
+(ff_125C_1v70_rc_high, one of its seeds) against ±1 %, where the mended design's worst
+without mismatch was +0.58 %.
+
+- R6: `signoff sim signoff/crossings/leed_crossings.toml trim --corner
+  ss_m40C_1v70,ff_125C_1v70,ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low,ff_125C_1v90_rc_high,ff_125C_1v70_rc_high
+  --samples 2 -j 6 --out build/signoff/crossings.trim` (commit 2614806).
+- R7: the same bench at ss_m40C_1v70_rc_low with `--samples 2`, and powerup at
+  ff_125C_1v70_rc_high with `--samples 0`, each in a scratch copy that was not kept.
+- R8: `signoff sim signoff/crossings/leed_crossings.toml trim --corner
+  tt_27C_1v80,ss_m40C_1v70,ff_125C_1v90,ff_125C_1v70,ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low,ff_125C_1v90_rc_high,ff_125C_1v70_rc_high
+  --samples 2 -j 7`, in a copy of the project equal to commit b6f1e84, which took the change.
 
 ## Start-up full scale at ff, 125 C, res high
 
@@ -148,8 +194,17 @@ the same benches give:
 - R5: `signoff sim signoff/crossings/leed_crossings.toml powerup --corner
   ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low --samples 0 -j 3 --out build/signoff/mend.powerup`.
 
+A third attempt, R7 above, lowered TRIM 16 by about 1.4 %. With the drawn array it gave
+2.583 V at ff_125C_1v70_rc_high, still above 2.55 V, and it cost the trim its reach at
+ss_m40C_1v70_rc_low under mismatch, so it was not kept. The kept design (R8) gives 2.618 V at
+ff_125C_1v70_rc_high and 1.740 V at ss_m40C_1v70_rc_low on the drawn array (R9).
+
+- R9: `signoff sim signoff/crossings/leed_crossings.toml powerup --corner
+  ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low --samples 0 -j 2`, on the kept design.
+
 This stays a miss. Its cause is the process corner and temperature coefficient of res_high_po
-in Rf on top of a flat IREF. A reference current that tracks Rf, drawn through res_high_po of
+in Rf on top of a flat IREF. The window's ratio of 1.50 is narrower than the spread of 1.51, so
+no centring holds both ends. A reference current that tracks Rf, drawn through res_high_po of
 the same kind, would cancel most of both, but it changes the bias architecture and was not
 tried.
 
@@ -164,9 +219,10 @@ These rows are met with little margin:
   CI run of commit ff7ef58). Rf and Cf are both at their largest there.
 - out_cm_err_mv reaches 16.3 mV at ss_m40C_1v70 (seed 1) with the one-to-one CMFB mirror,
   against 20 mV.
-- R1 also ran trim with seeds 1 and 2. Under mismatch range_hi_pct fell to +18.8 % (at
-  ss_m40C_1v70_rc_low) and range_lo_pct to -19.9 %, both outside their limits. The trim rows
-  carry no samples, so the sign-off judges them without mismatch.
+- R1 also ran trim with seeds 1 and 2, before the mend. Under mismatch range_hi_pct fell to
+  +18.8 % (at ss_m40C_1v70_rc_low) and range_lo_pct to -19.9 %, both outside their limits. The
+  trim rows carry no samples, so the sign-off judges them without mismatch. R6 and R8 above
+  repeat this after the mend and after the wider step.
 - With mismatch on, the untrimmed full scale moved by about -4 % at ss_m40C_1v70 in both seeds
   alike (+14.0 % without, +10.0 % and +10.1 % with), which looks like a shift of the kit's
   mismatch models rather than a draw. It was not investigated further.

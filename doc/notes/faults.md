@@ -14,7 +14,8 @@ must catch it. The product carries no switch for any of them.
 
 ## How far the two-LSB fault moves the figures
 
-With the patch applied to a copy, at tt_27C_1v80 and mismatch sample 1 on the extracted array
+With the patch applied to a scratch copy of the project before commit b6f1e84 changed the bias
+(and with it the mismatch draws), at tt_27C_1v80 and mismatch sample 1 on the extracted array
 (`signoff sim ... static`, and the model bench run on the same header and netlist):
 
 | Figure | Without | With |
@@ -27,6 +28,10 @@ With the patch applied to a copy, at tt_27C_1v80 and mismatch sample 1 on the ex
 Without mismatch the static bench read |DNL| 1.016 LSB and |INL| 0.998 LSB. The code 1 to 2
 step vanishes and the code 3 to 4 step doubles, so DNL sits near −1 and +1 LSB. The gradient
 figures of the model do not move, because they use ideal weights.
+
+In the CI run of commit b6f1e84 the fault runs gave |DNL| of 1.059 to 1.148 LSB at the three
+corners with both seeds (row dnl), 110 mismatches for the decoder fault (row logic_bench) and a
+phase margin down to 6.0° at ss for the Miller fault (row phase_margin).
 
 The decoder fault gives 110 mismatches in the logic testbench (`python3 -m leed.logic_bench` on
 a patched copy).

@@ -24,7 +24,9 @@ Each figure is the full scale at the corner, with the trim code chosen at 27 °C
 part, against 2.04 V. They come from the trim bench in the CI run of commit ff7ef58 (extracted
 array, the other blocks on the schematic). At tt both columns are the residual of the trim
 itself. Before the trim was recentred (`crossings.md`) the same bench gave −3.17 and +9.71 % with
-the ideal IREF and −0.34 and +2.42 % with the poly-referenced one.
+the ideal IREF and −0.34 and +2.42 % with the poly-referenced one. After the wider trim step of commit b6f1e84,
+its CI run gives −3.86 and +9.27 % with the ideal IREF and −0.48 and +2.53 % with the
+poly-referenced one, at ss and ff.
 
 The poly-referenced IREF removes about two thirds of the drift at 125 °C and nine tenths at
 −40 °C. The remainder at 125 °C is not the body tempco. Candidates are the resistor heads, whose tempco

@@ -1,10 +1,12 @@
 # leed_bias and leed_sink design notes
 
 IREF feeds a cascoded nfet_01v8 diode of ten 1 uA units. Its legs give IBO (10 uA, untrimmed),
-the fixed part of I_M (7 uA) and a 1 uA feed that a pfet_01v8_lvt turn mirrors into a diode of
-seven 1/7 uA units. The trim bank takes 1, 2, 4, 8 and 16 of those units, each leg switched in its
-drain by its TRIM line, and six more are always on, so I_M = 7 6/7 uA + code/7 uA. The six
-units centre the trim on the crossings of the passives with temperature (see `crossings.md`).
+the fixed part of I_M (7 uA) and a 1.04 uA feed, from a reference unit 4 % wider than the
+others, that a pfet_01v8_lvt turn mirrors into a diode of seven units of 1.04/7 uA. The trim
+bank takes 1, 2, 4, 8 and 16 of those units, each leg switched in its drain by its TRIM line,
+and five more are always on, so I_M = 7 uA + (5 + code) x 1.04/7 uA. The always-on units and the
+larger unit centre and widen the trim over the crossings of the passives with temperature,
+with mismatch (see `crossings.md`).
 A cascoded pfet_01v8_lvt mirror of five units
 sums I_M and hands one fifth each to the sink diode (four units, VBN and VBNC) and to the IBP
 diode (five units). The IBP leg has eight of those units (0.32 I_M), and two more pull the VCASP
@@ -17,7 +19,7 @@ Each sink in leed_sink is 51 units of I_M/20 (W=0.42 L=8) under one W=20 L=0.5 c
 ## Results (schematic, a scratch deck of leed_bias alone with ideal loads)
 
 The scratch deck was not kept, so these figures cannot be rerun as they stand. They predate the
-fixed part of 7 6/7 uA, which lowers each current of the table by 1/7 uA. The trim bench
+recentring of the trim, which puts I_M at 7.74, 10.12 and 12.35 uA at codes 0, 16 and 31. The trim bench
 (`signoff sim signoff/leed.toml trim`) measures the same range on the whole core, and the static
 bench prints VBP and VCASP at TRIM 31.
 

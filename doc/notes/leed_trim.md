@@ -60,19 +60,21 @@ temperature, or an operating point found only by the transient fallback stops th
 | ss -40 C 1.7 V | 5 | 7 | 2.3247 V | -0.05 % | -21.84 % | +20.53 % | +13.96 % | -3.17 % |
 | ff 125 C 1.9 V | 23 | 16 | 2.0380 V | -0.10 % | -22.15 % | +20.99 % | -0.10 % | +9.71 % |
 
-One trim step moves the full scale by about 1.4 %, so the worst residual of the nearest code is
-about 0.7 %. Each corner takes 16 (tt) or 28 operating points, under a minute on one thread.
+The table predates the recentring and the wider step of the trim (`crossings.md`). One trim
+step now moves the full scale by about 1.47 %, so the worst residual of the nearest code is
+about 0.74 %. Each corner takes 16 (tt) or 28 operating points, under a minute on one thread.
 
 - At 27 C the full scale at TRIM 16 is 2.40 V at ss (res high) and 1.87 V at ff (res low). It
   follows the res_high_po corner of Rf, because the bias currents all come from the ideal IREF.
 - At tt the middle code sat 5.2 % high. Part of it was by design, because I_M was 8 uA + code/7 uA,
-  so TRIM 16 gave 10.29 uA rather than 10 uA. With the fixed part now 7 6/7 uA it gives 10.14 uA
-  and sits 4.0 % high (`crossings.md`). With the 8 uA fixed part the ss part at 27 C needed
+  so TRIM 16 gave 10.29 uA rather than 10 uA. With I_M = 7 uA + (5 + code) x 1.04/7 uA it gives
+  10.12 uA and sits 4.0 % high (`crossings.md`). With the 8 uA fixed part the ss part at 27 C needed
   code 5 and the ff part code 23, so the trim kept 5 codes of margin below and 8 above.
 - The drift follows the temperature coefficient of res_high_po (tc1 +0.51e-3/K, tc2 1.2e-6/K2,
   about +6 % from 27 C to 125 C and -3 % to -40 C), on top of a flat IREF. A reference that tracks
   Rf would cancel most of it.
-- range_hi has the least margin, 0.5 % at tt and ss.
+- range_hi had the least margin in that table, 0.5 % at tt and ss. In the CI run of commit
+  b6f1e84 it is +21.7 % at tt and ss and +22.1 % at ff, with range_lo at −23.1 to −23.3 %.
 
 ## Failures met
 

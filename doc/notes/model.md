@@ -58,18 +58,18 @@ not enter either.
 
 ## Results
 
-From the model bench in the CI run of commit ec701dc at tt_27C_1v80, mismatch sample 1,
+From the model bench in the CI run of commit b6f1e84 at tt_27C_1v80, mismatch sample 1,
 extracted array:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| largest per-code INL difference (LSB) | 0.023 | |
-| \|INL\| (LSB) | 0.221 | 0.219 |
-| \|DNL\| (LSB) | 0.085 | |
-| unit current spread, one sigma (%) | 0.92 | |
+| largest per-code INL difference (LSB) | 0.024 | |
+| \|INL\| (LSB) | 0.483 | 0.482 |
+| \|DNL\| (LSB) | 0.081 | |
+| unit current spread, one sigma (%) | 0.94 | |
 | \|INL\| of the TIA alone on ideal cells (LSB) | 0.0004 | |
-| output noise (µV rms) | 196.4 | 196.4 |
-| noise of cells, sinks, Rf, OTA, bias (µV rms) | 119, 144, 54, 29, 3 | |
+| output noise (µV rms) | 194.8 | 194.8 |
+| noise of cells, sinks, Rf, OTA, bias (µV rms) | 117, 143, 54, 29, 2 | |
 | worst SFDR over θ, tour order (dBc) | 62.9 at 180° | |
 | worst SFDR over θ, raster order (dBc) | 50.8 | |
 | worst \|INL\| over θ, tour and raster (LSB) | 0.229 and 0.758 | |
