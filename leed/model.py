@@ -114,10 +114,10 @@ def equivalent_current(currents, transfer, cells=None, iterations=4):
     for _ in range(iterations):
         shift_p = transfer.at(current, transfer.sump) - cells.level
         shift_n = transfer.at(current, transfer.sumn) - cells.level
-        on = SWITCHED.astype(float)
-        # +g dV into SUMP from the cells on it, -g dV into SUMN from the cells off it
-        drift = (on - on[MID_CODE]) @ cells.conductance * shift_p + \
-                ((1 - on) - (1 - on[MID_CODE])) @ cells.conductance * -shift_n
+        # A cell on SUMP adds g dV_p to x, and a cell on SUMN takes g dV_n from it, so against
+        # code 128 each moved cell counts g (dV_p + dV_n).
+        moved = (SWITCHED.astype(float) - SWITCHED[MID_CODE]) @ cells.conductance
+        drift = moved * (shift_p + shift_n)
         current = steered + drift
     return current
 

@@ -40,7 +40,7 @@ xfix_7 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 
 * TRIM UNIT REFERENCE, 1.04 UA THROUGH A PFET TURN
 * The reference unit is 4 % wider than the others, which widens the trim span to about 1.59
-* so that it covers the untrimmed spread of every crossing under mismatch.
+* so that it covers the untrimmed spread of every crossing with mismatch seeds 1 and 2.
 xfdc fd IREF fda VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfd_1 fda refg VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=4 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 xfp1 fd fd VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

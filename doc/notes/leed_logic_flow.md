@@ -54,9 +54,12 @@ it gets one site of padding on each side before every detailed placement.
 ## Results
 
 `make flow` on 3 cores took 84 to 90 s in three runs and printed the figures below each time.
+The script now gives the flow one core, as one worker of a signoff run, and the CI run of commit
+b6f1e84 printed the same figures.
 The worst setup path runs from CODE[4] through the decoder to the flop of T[17] at the slow
 corner. The worst hold path runs from reset_sync[0] to reset_sync[1] at the fast corner, after
-the flow put a delay cell between them. Both figures include the recovery and removal checks. `signoff sim signoff/leed.toml flow --corner tt_27C_1v80` gave the same figures in 86 s.
+the flow put a delay cell between them. Both figures include the recovery and removal checks. `signoff sim signoff/leed.toml flow
+--corner tt_27C_1v80` gave the same figures in 86 s on 3 cores.
 
 | Figure | slow | fast | Worst | Limit |
 |---|---|---|---|---|
