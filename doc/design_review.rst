@@ -195,3 +195,59 @@ unless another run is named beside them.
      - A met2 shield on VDDA over each position's bottom rail (``doc/notes/leed_array_layout.md``).
      - Row ``settling`` at every corner in ``signoff run`` on the extracted array. 64.0 ns at ss
        (``signoff sim signoff/leed.toml tran --corner ss_m40C_1v70``).
+
+Review of the whole-macro plan
+------------------------------
+
+The plan for power-down, the rest of the core drawn and the macro assembled was reviewed once
+more, with the built design to read. Its findings keep the review's own numbers, 12 to 15, so
+they are marked W12 to W15 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W12
+     - EN low, CLK stopped, IREF left connected. The 23 kΩ reference resistor runs from the
+       IREF pin to the diode gate, so pulling that gate to VSS alone still sinks the whole
+       10 µA with the pin near 0.25 V.
+     - high
+     - A transmission gate opens the IREF pin from the resistor and the diode, and the trim
+       reference gate is clamped too (``doc/notes/power_down.md``). The idle current is
+       counted into VDDA, VDDD and IREF together with IREF fed by a pfet mirror, and the
+       wake-up starts from the pin at that mirror's compliance.
+     - Row ``power_down_current`` at tt, ``power_down_current_corners`` printed at every
+       corner, and the fault ``iref_switch`` (the resistor tied to the pin, ahead of the
+       switch) in ``signoff run`` (powerdown bench).
+   * - W13
+     - LVS of the whole macro with the logic from the Yosys netlist. The stock flow adds clock
+       and hold buffers, ties, taps and decaps, so the drawn logic could never match.
+     - high
+     - The logic's SPICE for the decks and for LVS is to be written from the flow's final
+       netlist. Until the macro is assembled the decks use the Yosys netlist, now with
+       junction areas on every device.
+     - Not built yet: it comes with the assembled macro (``leed_macro`` in
+       ``signoff/pending``).
+   * - W14
+     - The macro's LVS against ``spice/leed.spice``, which holds ideal ``cw_*`` wire
+       capacitors, would fail on the ideal elements.
+     - medium
+     - The estimated wire loads move to a file that only the decks include.
+     - Not built yet: the move comes with the drawn bias and sinks, and the LVS with the
+       assembled macro (``leed_bias``, ``leed_sink`` and ``leed_macro`` in
+       ``signoff/pending``).
+   * - W15
+     - The output pull-downs in ``leed_tia`` and an EN inverter pair with no block would be
+       drawn loose and missed by the TIA's extracted phase-margin row.
+     - low
+     - The EN inverter pair, the IREF switch and the bias clamps sit in ``leed_bias``, and the
+       output pull-downs and the OTA's own clamps in ``leed_ota_core``. ``leed_tia`` holds
+       only Rf, Cf and wiring.
+     - The schematics ``spice/leed_bias.spice`` and ``spice/leed_ota_core.spice``, which every
+       whole-DAC bench in ``signoff run`` simulates. Rows ``phase_margin`` and
+       ``cm_phase_margin`` (loop bench) include the pull-downs.

@@ -1,5 +1,3 @@
-"""Datasheet plots of LEED from a signoff run's spec folder: python doc/plots.py RUNS OUTDIR."""
-
 import argparse
 import csv
 import re
@@ -287,7 +285,7 @@ PLOTS = {"inl_dnl": plot_linearity, "step": plot_step, "trim": plot_trim, "loop"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Datasheet plots from the spec folder of a signoff run.")
     parser.add_argument("runs", type=Path, help="spec folder of a signoff run, such as build/signoff/leed/spec")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
     parser.add_argument("--only", choices=sorted(PLOTS), action="append", help="make only this plot (repeatable)")

@@ -1,6 +1,6 @@
 # LOGIC NETLIST
-# Yosys maps the RTL to sky130_fd_sc_hd cells, and leed.cells_spice writes the
-# subcircuit that the transistor benches include.
+# leed.cells_spice writes the Yosys netlist with project copies of the kit's cells, because
+# the kit's SPICE gives its devices no junction areas.
 LOGIC := build/logic
 
 all: $(LOGIC)/leed_logic.spice

@@ -1,5 +1,3 @@
-# Magic script that draws leed_array from the kit's pfet generators and design/tour.txt.
-
 # GRID
 set pitch 24.0          ;# two cascode and switch legs side by side in the binary slot set the width
 set size 10             ;# 8x8 tour positions in a ring of dummies

@@ -1,5 +1,3 @@
-"""Writes the netlist of leed_array from the tour table."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -81,7 +79,7 @@ def netlist(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write the leed_array netlist from the tour table.")
     parser.add_argument("output", type=Path)
     parser.add_argument("--table", type=Path, default=tour.TABLE)
     args = parser.parse_args(argv)

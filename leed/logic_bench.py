@@ -1,5 +1,3 @@
-"""Runs the Icarus testbenches of leed_logic and prints their counts for signoff."""
-
 import argparse
 import os
 import re

@@ -1,5 +1,3 @@
-"""Figures of the static and transient benches, from the data that their decks write."""
-
 import argparse
 import math
 import sys
@@ -136,7 +134,7 @@ def average_power(time, power, start, stop):
 # COMMANDS
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Figures of the static, array and transient benches from their data files.")
     parser.add_argument("bench", choices=["static", "array", "tran"])
     parser.add_argument("data", type=Path)
     parser.add_argument("--start", type=float, default=0.0, help="first clock edge of the sequence, s")

@@ -1,5 +1,3 @@
-"""Static and noise model of the LEED DAC, from the block simulations of one corner and seed."""
-
 import math
 import re
 from dataclasses import dataclass

@@ -1,5 +1,3 @@
-"""Model bench: block simulations at one signoff corner and seed, the model, and the transistor INL."""
-
 import os
 import re
 import subprocess
@@ -40,7 +38,8 @@ def preamble(title, header, netlist):
               "",
               "* TRIM 16",
               "vlogic logic_high 0 {vddd}",
-              "rtrim4 logic_high TRIM4 1k"]
+              "rtrim4 logic_high TRIM4 1k",
+              "ren logic_high EN 1k"]
     lines += [f"rtrim{bit} 0 TRIM{bit} 1k" for bit in range(4)]
     return lines
 
@@ -50,7 +49,7 @@ def dut():
     thermometer = " ".join(f"T{k}" for k in range(1, 64))
     complement = " ".join(f"TB{k}" for k in range(1, 64))
     return ["", "* DEVICE UNDER TEST",
-            f"xdac VDDA 0 IREF VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN {thermometer} {complement} B0 B1 BB0 BB1 leed_analog"]
+            f"xdac VDDA 0 IREF EN VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN {thermometer} {complement} B0 B1 BB0 BB1 leed_analog"]
 
 
 def line_names():

@@ -1,5 +1,3 @@
-"""Beverley's knight tour: the placement table of the unit-cell array."""
-
 from pathlib import Path
 
 TABLE = Path(__file__).resolve().parent.parent / "design" / "tour.txt"

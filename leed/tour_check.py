@@ -1,5 +1,3 @@
-"""Reads the drawn leed_array GDS back and checks its switch lines against the tour table."""
-
 import argparse
 import sys
 from bisect import bisect
@@ -258,7 +256,7 @@ def shown(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Check the switch lines of a drawn leed_array GDS against the tour table.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--table", type=Path, default=tour.TABLE)
     args = parser.parse_args(argv)

@@ -1,5 +1,3 @@
-"""Production full-scale trim of the analog core on transistors, at one signoff corner."""
-
 import math
 import os
 import re
@@ -49,13 +47,17 @@ def deck(header, netlist, root):
              "vvcm vcm_drive 0 0.9",
              "rvcm vcm_drive VCM 1k",
              "",
+             "* ENABLED",
+             "ven en_drive 0 {vddd}",
+             "ren en_drive en 1k",
+             "",
              "* LOGIC LINES"]
     for name in logic_lines():
         lines += [f"v{name} {name}_drive 0 0", f"r{name} {name}_drive {name} 1k"]
     ports = " ".join(name for name in logic_lines() if not name.startswith("trim"))
     lines += ["",
               "* CORE AND OUTPUT LOADS",
-              f"xcore VDDA 0 IREF VCM trim0 trim1 trim2 trim3 trim4 OUTP OUTN {ports} leed_analog",
+              f"xcore VDDA 0 IREF en VCM trim0 trim1 trim2 trim3 trim4 OUTP OUTN {ports} leed_analog",
               "cloadp OUTP 0 2p",
               "cloadn OUTN 0 2p",
               "",

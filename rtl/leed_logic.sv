@@ -2,6 +2,7 @@
 module leed_logic (
     input  logic        CLK,
     input  logic        RST_N,
+    input  logic        EN,
     input  logic [7:0]  CODE,
     output logic [63:1] T,
     output logic [63:1] TB,
@@ -10,10 +11,15 @@ module leed_logic (
 );
 
     // RESET SYNCHRONISER
+    // EN low clears the synchroniser as RST_N low does, so the switch lines hold code 0 and
+    // take CODE again from the third rising CLK edge after both inputs are high.
+    logic       reset_n;     // synchroniser reset, low while RST_N or EN is low
     logic [1:0] reset_sync;  // reset_sync[1] is the line flops' reset
 
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N)
+    assign reset_n = RST_N & EN;
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n)
             reset_sync <= 2'b00;
         else
             reset_sync <= {reset_sync[0], 1'b1};

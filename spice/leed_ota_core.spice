@@ -1,15 +1,21 @@
-.subckt leed_ota_core VDDA VSS INP INN OUTP OUTN CMS VCM IBO
+.subckt leed_ota_core VDDA VSS INP INN OUTP OUTN CMS VCM IBO OFF ENA
 * BIAS FROM IBO
 Xpb0 IBO IBO VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpb1 vbn IBO VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnb1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xpb2 vbnc IBO VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnb2 vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak diode, raises sp toward the tail's Vds
+* The sink cascode gate sits one scp Vgs above a copy of the CMFB tail node, so the sinks
+* run at the CMFB tails' Vds at every corner and the two mirror vbn alike.
+Xnbf VDDA VCM cmrep VSS sky130_fd_pr__nfet_01v8_lvt w=1.83 l=0.5 ad=0.53 as=0.53 pd=4.24 ps=4.24  ; CMFB pair density at 10 uA
+Xnbr cmrep vbn VSS VSS sky130_fd_pr__nfet_01v8 w=34.2 l=2 ad=9.92 as=9.92 pd=68.98 ps=68.98  ; sink density, 20 uA
+Xnb2 vbnc vbnc cmrep VSS sky130_fd_pr__nfet_01v8 w=4.27 l=0.5 ad=1.24 as=1.24 pd=9.12 ps=9.12  ; scp density at 10 uA
 Xnb3 vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* The pfet cascode gate comes from a replica stack whose top device runs in triode,
-* so the fold sources keep about 0.2 V across them at ss and -40 C.
+* The pfet cascode gate comes from a replica stack whose top device runs in triode. It keeps
+* about 0.36 V across the fold sources at ss and -40 C, well above their Vdsat of 0.19 V,
+* because near triode their gds turns the CMFB diode's 13 mV of excess Vds there into
+* 0.6 uA of fold error.
 Xpb3 vbpc vbpc rep VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpb5 rep vbpc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpb5 rep vbpc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xnb4 vpbo vbn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xpb4 vpbo vpbo VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -102,7 +108,21 @@ Xpcb_7 vcmfb vbpc cmrb VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9
 * fold sources follow the pair's current. When the summing nodes sit low at power-up and
 * the pair is off, the fold sources then fall to the sinks' current with no CMFB error.
 Xrtail rtail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=2 ad=32.48 as=32.48 pd=224.6 ps=224.6
-Xrp vcmfb INP rtail VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-Xrn vcmfb INN rtail VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* The replica pair is wider than half the main pair, because its drains sit at vcmfb and at
+* ss it runs with 0.13 V across it, which raises its Vgs and starves its tail.
+Xrp vcmfb INP rtail VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xrn vcmfb INN rtail VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+
+* POWER-DOWN
+* With IBO gone, each diode of the bias chain would discharge its gate only through its own
+* falling subthreshold current, and its mirrors, about 50 times wider in all, would keep drawing
+* microamps for tens of microseconds. vbn is clamped to VSS and vpbo to VDDA instead, which
+* turns off the tail, the sinks, the CMFB tails and the output loads at once.
+Xoffb vbn OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoffl vpbo ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Hold the outputs at VSS while the bias is off. Each adds about 2 fF to an output that carries
+* 2 pF, and leaks far less than a unit cell while the OTA runs.
+Xoffp OUTP OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoffn OUTN OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends leed_ota_core

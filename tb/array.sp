@@ -16,6 +16,7 @@ rtrim0 0 TRIM0 1k
 rtrim1 0 TRIM1 1k
 rtrim2 0 TRIM2 1k
 rtrim3 0 TRIM3 1k
+ren trim_hi EN 1k
 
 * SUMMING NODES
 * Held at the common mode that the TIA gives them, so each cell sees its working drain voltage.
@@ -106,7 +107,7 @@ rbb1 bb1_drive BB1 1k
 
 * BIAS AND ARRAY
 * IBO feeds the OTA's pfet bias diode, copied here as its load.
-xbias VDDA 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VCASP VBN VBNC IBO leed_bias
+xbias VDDA 0 IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VCASP VBN VBNC IBO OFF ENA leed_bias
 xibo IBO IBO VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xarray VDDA 0 VBP VCASP SUMP SUMN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16

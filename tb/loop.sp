@@ -22,6 +22,9 @@ rtrim1 0 TRIM1 1k
 rtrim2 0 TRIM2 1k
 rtrim3 0 TRIM3 1k
 
+* ENABLED
+ren logic_high EN 1k
+
 * CODE 128, each switch line through 1 kOhm
 rt1 logic_high T1 1k
 rt2 logic_high T2 1k
@@ -155,7 +158,7 @@ rb0 0 B0 1k
 rb1 0 B1 1k
 
 * BIAS, ARRAY AND SINKS
-xbias VDDA 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VCASP VBN VBNC IBO leed_bias
+xbias VDDA 0 IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VCASP VBN VBNC IBO OFF ENA leed_bias
 xarray VDDA 0 VBP VCASP SUMP SUMN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
 + T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32
@@ -175,12 +178,14 @@ cw_vcasp VCASP 0 60f
 cw_vbn VBN 0 20f
 cw_vbnc VBNC 0 20f
 cw_ibo IBO 0 20f
+cw_off OFF 0 10f
+cw_ena ENA 0 10f
 
 * TIA BUILT FROM THE OTA CORE AND ITS SENSE NETWORK
 * Both loops are broken at the core outputs (drive side op, on; load side fp, fn). The sense
 * network hangs on the load side, so a common-mode injection there opens the CMFB loop as well
 * as the common-mode path through Rf.
-xcore VDDA 0 SUMP SUMN op on cms VCM IBO leed_ota_core
+xcore VDDA 0 SUMP SUMN op on cms VCM IBO OFF ENA leed_ota_core
 xsense fp fn cms 0 leed_ota_sense
 vbreakp fp op dc 0 ac 0
 vbreakn fn on dc 0 ac 0

@@ -23,6 +23,9 @@ rtrim1 0 TRIM1 1k
 rtrim2 0 TRIM2 1k
 rtrim3 0 TRIM3 1k
 
+* ENABLED
+ren logic_high EN 1k
+
 * CODE 127, each switch line through 1 kOhm
 rt1 logic_high T1 1k
 rtb1 0 TB1 1k
@@ -156,7 +159,7 @@ rb1 logic_high B1 1k
 rbb1 0 BB1 1k
 
 * DEVICE UNDER TEST
-xdac VDDA 0 IREF VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN
+xdac VDDA 0 IREF EN VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
 + T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32
 + T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48

@@ -30,19 +30,22 @@ rtrim1 0 TRIM1 1k
 rtrim2 0 TRIM2 1k
 rtrim3 0 TRIM3 1k
 
+* ENABLED
+ren VDDD EN 1k
+
 * CLOCK, RESET AND CODE, 1 ns edges through 100 Ohm
-* Reset is released at 1.02 us and four clock edges from 1.05 us load mid-code 128, which is
-* held while IREF and VCM come up in the late run. The clock then stops, because VBP takes
-* about 5 us from the arrival of IREF to settle, and a running clock would only cost time steps.
-* Ten edges from 6.95 us load code 0 (at 7.05 us) and code 255 (at 7.35 us). Code 128 is read
-* at 6.94 us, code 0 at 7.34 us and code 255 at 7.94 us.
+* Reset is released at 1.02 us and four clock edges from 1.05 us load code 255 (at 1.25 us),
+* which is held while IREF and VCM come up in the late run and VBP settles. The clock then
+* stops, because VBP takes about 5 us from the arrival of IREF to settle, and a running clock
+* would only cost time steps. Ten edges from 10.95 us load code 0 (at 11.05 us) and mid-code
+* 128 (at 11.35 us). Code 255 is read at 10.94 us, code 0 at 11.34 us and code 128 at 11.94 us.
 vclk1 clk_first 0 pulse(0 {vddd} 1.05u 1n 1n 49n 100n 4)
-vclk2 clk_drive clk_first pulse(0 {vddd} 6.95u 1n 1n 49n 100n 10)
+vclk2 clk_drive clk_first pulse(0 {vddd} 10.95u 1n 1n 49n 100n 10)
 rclk clk_drive CLK 100
 vrst rst_drive 0 pwl(0 0 1.02u 0 1.021u {vddd})
 rrst rst_drive RST_N 100
-vcode code_drive 0 pwl(0 0 7.3u 0 7.301u {vddd})
-vcode7 code7_drive 0 pwl(0 {vddd} 7u {vddd} 7.001u 0 7.3u 0 7.301u {vddd})
+vcode code_drive 0 pwl(0 {vddd} 11u {vddd} 11.001u 0)
+vcode7 code7_drive 0 pwl(0 {vddd} 11u {vddd} 11.001u 0 11.3u 0 11.301u {vddd})
 rcode0 code_drive CODE0 100
 rcode1 code_drive CODE1 100
 rcode2 code_drive CODE2 100
@@ -53,7 +56,7 @@ rcode6 code_drive CODE6 100
 rcode7 code7_drive CODE7 100
 
 * DEVICE UNDER TEST
-xdac VDDA VDDD 0 IREF VCM CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
+xdac VDDA VDDD 0 IREF VCM CLK RST_N EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN leed
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
@@ -64,17 +67,18 @@ save v(outp) v(outn) v(vcm) v(xdac.xcore.vbp)
 foreach late 0 1
 alterparam late=$late
 reset
-* A 10 ns print step, so the quiet stretch runs on long time steps
-tran 10n 7.95u
-meas tran outp_mid find v(outp) at=6.94u
-meas tran outn_mid find v(outn) at=6.94u
-meas tran vcm_mid find v(vcm) at=6.94u
-meas tran outp_low find v(outp) at=7.34u
-meas tran outn_low find v(outn) at=7.34u
-meas tran vcm_low find v(vcm) at=7.34u
-meas tran outp_high find v(outp) at=7.94u
-meas tran outn_high find v(outn) at=7.94u
-meas tran vcm_high find v(vcm) at=7.94u
+* A 50 ns print step, so the quiet stretch runs on long time steps, because every time point
+* costs the logic cells. The clock and code edges still break the steps.
+tran 50n 11.95u
+meas tran outp_high find v(outp) at=10.94u
+meas tran outn_high find v(outn) at=10.94u
+meas tran vcm_high find v(vcm) at=10.94u
+meas tran outp_low find v(outp) at=11.34u
+meas tran outn_low find v(outn) at=11.34u
+meas tran vcm_low find v(vcm) at=11.34u
+meas tran outp_mid find v(outp) at=11.94u
+meas tran outn_mid find v(outn) at=11.94u
+meas tran vcm_mid find v(vcm) at=11.94u
 let error_mid = abs((outp_mid + outn_mid)/2 - vcm_mid)
 let error_low = abs((outp_low + outn_low)/2 - vcm_low)
 let error_high = abs((outp_high + outn_high)/2 - vcm_high)
@@ -88,17 +92,31 @@ end
 let fs_v = (outp_high - outn_high) - (outp_low - outn_low)
 let mid_v = outp_mid - outn_mid
 print vcm_err_mv fs_v mid_v
+
+* FULL SCALE AFTER POWER-UP
+* Code 255 puts half the full scale on the output, so the full scale is within 0.5 LSB once
+* V(OUTP, OUTN) stays within a quarter LSB of its value at 10.94 us. The time counts from the
+* start of the supply ramp, or in the late run from the arrival of IREF at 1.1 us.
+let vdiff = v(outp) - v(outn)
+let vdiff_high = outp_high - outn_high
+let quarter_lsb = vdiff_high/255/2
+let fs_err = abs(vdiff - vdiff_high)
+meas tran fs_settled when fs_err=$&quarter_lsb cross=last from=1.25u to=10.94u
 let is_late = $late
 if is_late > 0
 let late_vcm_err_mv = vcm_err_mv
-print late_vcm_err_mv
+let fs_settle_late_us = (fs_settled - 1.1u)*1e6
+print late_vcm_err_mv fs_settle_late_us
 * VBP falls from near VDDA once IREF arrives at 1.1 us; settled means within 2 mV of its
-* value at 6.9 us, about 1 % of a cell's current.
-meas tran vbp_final find v(xdac.xcore.vbp) at=6.9u
+* value at 10.9 us, about 1 % of a cell's current.
+meas tran vbp_final find v(xdac.xcore.vbp) at=10.9u
 let vbp_band = vbp_final + 2m
 meas tran vbp_settled when v(xdac.xcore.vbp)=$&vbp_band fall=last
 let vbp_settle_us = (vbp_settled - 1.1u)*1e6
 print vbp_settle_us
+else
+let fs_settle_us = fs_settled*1e6
+print fs_settle_us
 end
 end
 .endc

@@ -27,6 +27,9 @@ rtrim1 trim_lo TRIM1 1k
 rtrim2 trim_lo TRIM2 1k
 rtrim3 trim_lo TRIM3 1k
 
+* ENABLED
+ren trim_hi EN 1k
+
 * SWITCH LINES
 * One transient walks the codes up: code k is applied at k*hold - settle and read at k*hold,
 * so each code has settled for 200 ns, more than twice the settling row. A transient and
@@ -114,7 +117,7 @@ vbb1 bb1_drive 0 pulse({vddd} 0 {2*hold-settle} 1n 1n {2*hold-1n} {4*hold})
 rbb1 bb1_drive BB1 1k
 
 * DEVICE UNDER TEST
-xdac VDDA 0 IREF VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN
+xdac VDDA 0 IREF EN VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
 + T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32
 + T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48

@@ -27,6 +27,9 @@ rtrim1 0 TRIM1 1k
 rtrim2 0 TRIM2 1k
 rtrim3 0 TRIM3 1k
 
+* ENABLED
+ren VDDD EN 1k
+
 * CLOCK, RESET AND CODE, 1 ns edges through 100 Ohm
 * Codes change at the falling clock edge and are taken at the rising edge 50 ns later:
 * 0 for three periods, 255 for three, 0 for three, then 3 4 127 128 251 252.
@@ -52,7 +55,7 @@ vcode7 code7_drive 0 pwl(0 0 300n 0 301n {vddd} 600n {vddd} 601n 0 1200n 0 1201n
 rcode7 code7_drive CODE7 100
 
 * DEVICE UNDER TEST
-xdac VDDA VDDD 0 IREF VCM CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
+xdac VDDA VDDD 0 IREF VCM CLK RST_N EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN leed
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p

@@ -1,18 +1,20 @@
 import os
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from leed import logic_bench
+
+MOVED_THRESHOLD = Path(__file__).parent / "cases" / "logic_bench" / "moved_threshold.patch"
 
 GOOD = """mismatch lines would come here
 checks = 4978
 failures = 0
 tb/leed_logic_tb.sv:150: $finish called at 484901000 (1ps)
 """
-
-THRESHOLD = "thermometer[k] = (level >= 6'(k));"
 
 
 # PARSING
@@ -68,10 +70,20 @@ def test_real_bench_passes(tmp_path):
 
 
 def test_moved_threshold_is_caught(tmp_path, monkeypatch, capsys):
-    text = logic_bench.RTL.read_text()
-    assert text.count(THRESHOLD) == 1
-    rtl = tmp_path / "leed_logic.sv"
-    rtl.write_text(text.replace(THRESHOLD, "thermometer[k] = (level >= 6'(k == 20 ? 21 : k));"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert "deliberate test bug" in MOVED_THRESHOLD.read_text().splitlines()[0].lower()
+    product = logic_bench.RTL.read_text()
+    rtl = tmp_path / "rtl" / "leed_logic.sv"
+    rtl.parent.mkdir()
+    rtl.write_text(product)
+
+    patch = shutil.which("patch")
+    assert patch, "patch is not on PATH"
+    done = subprocess.run([patch, "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(MOVED_THRESHOLD)],
+                          cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert rtl.read_text() != product
+    assert logic_bench.RTL.read_text() == product
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
     assert logic_bench.main(["--rtl", str(rtl)]) == 0
     assert logic_bench.count(capsys.readouterr().out, "failures") > 0

@@ -6,6 +6,14 @@ from leed import mc
 
 CONFIG = """include = "limits.toml"
 
+[library]
+cells = ["leed_bias", "leed_array", "leed_sink"]
+schematic = "spice/{cell}.spice"
+
+[[cell]]
+name = "leed_array"
+layout = "build/layout/leed_array.gds"
+
 [[spec]]
 name = "output_common_mode"
 figure = "static.out_cm_err_mv"
@@ -101,7 +109,24 @@ def test_files_written(tmp_path, config):
     assert "- tt_27C_1v80 seed 2: inl_lsb above 1 LSB" in summary
     assert "- ss_m40C_1v70 seed 1: out_cm_err_mv above 20 mV" in summary
     assert "| ss_m40C_1v70 | dnl_lsb | 0.5 LSB | 0.625 |" in summary
-    assert "Netlist: schematic" in summary
+    assert "Blocks: leed_array as Magic extracts it (capacitance only); leed_bias, leed_sink on the schematic." in summary
+    assert "labels these runs 'schematic'" in summary
+
+
+def test_blocks_split_by_layout(config):
+    assert mc.blocks(config) == (["leed_array"], ["leed_bias", "leed_sink"])
+
+
+def test_blocks_of_the_project():
+    extracted, schematic = mc.blocks("signoff/leed.toml")
+    assert extracted == ["leed_array"]
+    assert "leed_bias" in schematic and "leed_array" not in schematic
+
+
+def test_configuration_without_cells_fails(tmp_path):
+    (tmp_path / "bare.toml").write_text('name = "bare"\n')
+    with pytest.raises(mc.StatisticsError, match="lists no cells"):
+        mc.blocks(tmp_path / "bare.toml")
 
 
 def test_missing_seed_fails(tmp_path, config):

@@ -64,6 +64,53 @@ def make_run(sequence, tau=8e-9, period=100e-9, overshoot=0.0, glitch=None):
     return time, output, clock, bits
 
 
+def exact_run(sequence, rising=8e-9, falling=8e-9, offsets=None, period=100e-9):
+    """Clock, code bits and an output that moves exponentially from each clock edge."""
+    step = 0.1e-9
+    samples = round(period / step)
+    index = np.arange(samples * (len(sequence) + 1))
+    time = index * step
+    clock = np.where(index % samples >= samples // 2, 1.8, 0.0)
+    codes = np.asarray(sequence)[np.minimum(index // samples, len(sequence) - 1)]
+    bits = [((codes >> b) & 1) * 1.8 for b in range(8)]
+
+    # The clock steps between two samples, so the edge found at 0.9 V falls halfway between them.
+    targets = ideal(sequence) + LSB * np.asarray(offsets if offsets else [0.0] * len(sequence))
+    edges = (np.arange(len(sequence)) * samples + samples // 2 - 0.5) * step
+    output = np.full_like(time, targets[0])
+    level = targets[0]
+    for n in range(1, len(sequence)):
+        tau = rising if targets[n] > level else falling
+        after = time >= edges[n]
+        output[after] = targets[n] + (level - targets[n]) * np.exp(-(time[after] - edges[n]) / tau)
+        following = edges[n + 1] if n + 1 < len(sequence) else time[-1] + step
+        level = targets[n] + (level - targets[n]) * np.exp(-(following - edges[n]) / tau)
+    return time, output, clock, bits
+
+
+FAST, SLOW = 6e-9, 9e-9
+ZERO_FIRST = [0, 0, 255, 255, 255, 0, 0, 0]
+FULL_FIRST = [255, 255, 0, 0, 0, 255, 255, 255]
+
+
+@pytest.mark.parametrize("sequence", [ZERO_FIRST, FULL_FIRST], ids=["rise_first", "fall_first"])
+@pytest.mark.parametrize("rising, falling", [(SLOW, FAST), (FAST, SLOW)], ids=["slow_rise", "slow_fall"])
+def test_settling_is_that_of_the_slower_edge(sequence, rising, falling):
+    # 255 LSB decaying to half an LSB takes tau * ln(510), 37.4 ns fast and 56.1 ns slow.
+    error, settle, lsb = measure.transient(*exact_run(sequence, rising, falling), 0.9, 0.0)
+    assert settle == pytest.approx(SLOW * np.log(510) * 1e9, abs=0.02)
+    assert lsb == pytest.approx(LSB, rel=1e-6)
+    assert error < 0.01
+
+
+@pytest.mark.parametrize("first, second", [(-0.8, 0.3), (0.3, -0.8)])
+def test_code_error_takes_the_larger_magnitude(first, second):
+    sequence = ZERO_FIRST + [64, 192]
+    offsets = [0.0] * len(ZERO_FIRST) + [first, second]
+    error = measure.transient(*exact_run(sequence, offsets=offsets), 0.9, 0.0)[0]
+    assert error == pytest.approx(0.8, abs=1e-3)
+
+
 def test_settling_of_a_first_order_step():
     sequence = [0, 0, 255, 255, 255, 0, 0, 0, 3, 4]
     time, output, clock, bits = make_run(sequence, tau=8e-9)
@@ -139,6 +186,40 @@ def test_static_command_prints_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert float(printed["inl_lsb"]) == pytest.approx(0.25, abs=1e-3)
     assert float(printed["lsb_mv"]) == pytest.approx(8.0, abs=1e-3)
+
+
+def static_figures(tmp_path, capsys, outputs):
+    # Held 250 ns a code, with the extra sample at 256 that linearize writes.
+    held = np.append(outputs, outputs[-1])
+    time = np.arange(257) * 250e-9
+    path = tmp_path / "static.dat"
+    np.savetxt(path, np.column_stack([time, 0.9 + held / 2, time, 0.9 - held / 2]))
+    assert measure.main(["static", str(path), "--hold", "250e-9"]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("dip, bump", [(60, 200), (200, 60)])
+def test_negative_inl_is_the_worst(tmp_path, capsys, dip, bump):
+    outputs = ideal(np.arange(256))
+    outputs[dip] -= 0.7 * LSB
+    outputs[bump] += 0.3 * LSB
+    inl, dnl, lsb = measure.linearity(np.arange(256), outputs)
+    assert inl[dip] == pytest.approx(-0.7, abs=1e-9) and inl.max() == pytest.approx(0.3, abs=1e-9)
+    assert static_figures(tmp_path, capsys, outputs)["inl_lsb"] == pytest.approx(0.7, abs=1e-5)
+
+
+@pytest.mark.parametrize("fall, rise", [(60, 200), (200, 60)])
+def test_negative_dnl_is_the_worst(tmp_path, capsys, fall, rise):
+    # Steps of -0.6 and +0.2 LSB leave 254.6 LSB between the end points.
+    outputs = ideal(np.arange(256))
+    outputs[fall:] -= 0.6 * LSB
+    outputs[rise:] += 0.2 * LSB
+    scale = 255 / 254.6
+    inl, dnl, lsb = measure.linearity(np.arange(256), outputs)
+    assert dnl[fall - 1] == pytest.approx(0.4 * scale - 1, abs=1e-9)
+    assert dnl.max() == pytest.approx(1.2 * scale - 1, abs=1e-9)
+    assert static_figures(tmp_path, capsys, outputs)["dnl_lsb"] == pytest.approx(1 - 0.4 * scale, abs=1e-5)
 
 
 def test_static_with_a_wrong_hold_fails(tmp_path, capsys):

@@ -1,7 +1,11 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from leed import trim
 
+ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.03  # V of full scale per trim code
 
 
@@ -40,12 +44,20 @@ def test_code_out_of_range_fails():
         trim.levels(32, 0, 1.8)
 
 
-def test_deck_feeds_every_port_of_the_core():
-    text = trim.deck("/h.spice", "/c.spice", "/root")
-    assert ".include /h.spice" in text and ".include /c.spice" in text
+def test_deck_feeds_every_port_of_the_core(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = trim.deck(header, netlist, tmp_path / "root")
+    assert f".include {header}" in text and f".include {netlist}" in text
+    assert f".include {tmp_path / 'root'}/spice/leed.spice" in text
+
+    # Every port of leed_analog but VSS is driven by the net of its own name.
     core = next(line for line in text.splitlines() if line.startswith("xcore")).split()
-    assert len(core) == 1 + 11 + 130 + 1 and core[-1] == "leed_analog"
-    assert core[5:10] == ["trim0", "trim1", "trim2", "trim3", "trim4"] and core[12] == "t1" and core[-2] == "bb1"
+    netlist_text = re.sub(r"\n\+", " ", (ROOT / "spice" / "leed.spice").read_text())
+    ports = re.search(r"(?m)^\.subckt leed_analog (.*)$", netlist_text).group(1).split()
+    assert core[-1] == "leed_analog" and len(core) == len(ports) + 2
+    nets = dict(zip((port.lower() for port in ports), (net.lower() for net in core[1:-1])))
+    assert nets.pop("vss") == "0"
+    assert all(net == port for port, net in nets.items())
 
 
 # READING
@@ -168,8 +180,8 @@ def test_main_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
 
 # POLY-REFERENCED IREF
 
-def test_deck_holds_both_references_with_the_poly_one_off():
-    text = trim.deck("/h.spice", "/c.spice", "/root")
+def test_deck_holds_both_references_with_the_poly_one_off(tmp_path):
+    text = trim.deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "root")
     assert "iref VDDA IREF dc 10u" in text
     assert "firef VDDA IREF vbgsense 0" in text and "sky130_fd_pr__res_high_po" in text
 

@@ -1,0 +1,119 @@
+LEED power-down: EN falls while codes run, idle current with CLK stopped, then wake-up
+.include ../spice/leed_bias.spice
+.include ../spice/leed_array.spice
+.include ../spice/leed_sink.spice
+.include ../spice/leed_ota_core.spice
+.include ../spice/leed_ota_sense.spice
+.include ../spice/leed_ota.spice
+.include ../spice/leed_tia.spice
+.include ../spice/leed.spice
+.include ../build/logic/leed_logic.spice
+
+.options klu
+* zero=0 runs at TRIM 16, zero=1 at TRIM 0, where IBP is smallest and VBP slowest to settle.
+.param zero=0
+
+* SUPPLIES
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+
+* IREF SOURCE
+* A pfet mirror on its own supply, as an SoC reference would feed the pin. While the macro is
+* off, the pin rises to the mirror's compliance and its current falls to what the pin leaks.
+* vmeas reads the current into IREF.
+vsrc src 0 {vdd}
+iset srcd 0 10u
+xsrcd srcd srcd src src sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrco iref_out srcd src src sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmeas iref_out IREF 0
+cpin IREF 0 1p
+
+vvcm vcm_drive 0 0.9
+rvcm vcm_drive VCM 1k
+
+* TRIM 16 OR 0
+vtrim4 trim4_drive 0 {vddd*(1-zero)}
+rtrim4 trim4_drive TRIM4 1k
+rtrim0 0 TRIM0 1k
+rtrim1 0 TRIM1 1k
+rtrim2 0 TRIM2 1k
+rtrim3 0 TRIM3 1k
+
+* CLOCK, RESET, EN AND CODE, 1 ns edges through 100 Ohm
+* Reset is released at 120 ns and the edges at 350 and 450 ns load codes 255 and 0. EN falls
+* at 520 ns, while code 0 is being driven, and the clock stops after its edge at 550 ns. The
+* code for the wake-up, 255, is set at 1.2 us, because the decoder switches with EN low too,
+* and the idle current is then read from 2 to 2.5 us with every input still. EN rises at
+* 2.5 us, the clock runs again from 2.55 us, and its third edge, at 2.75 us, loads code 255,
+* which is held to the end. The logic cells make every clock edge expensive, so there are
+* only ten of them.
+vclk1 clk_first 0 pulse(0 {vddd} 50n 1n 1n 49n 100n 6)
+vclk2 clk_drive clk_first pulse(0 {vddd} 2.55u 1n 1n 49n 100n 4)
+rclk clk_drive CLK 100
+vrst rst_drive 0 pwl(0 0 120n 0 121n {vddd})
+rrst rst_drive RST_N 100
+ven en_drive 0 pwl(0 {vddd} 520n {vddd} 521n 0 2.5u 0 2.501u {vddd})
+ren en_drive EN 100
+vcode code_drive 0 pwl(0 0 300n 0 301n {vddd} 400n {vddd} 401n 0 1.2u 0 1.201u {vddd})
+rcode0 code_drive CODE0 100
+rcode1 code_drive CODE1 100
+rcode2 code_drive CODE2 100
+rcode3 code_drive CODE3 100
+rcode4 code_drive CODE4 100
+rcode5 code_drive CODE5 100
+rcode6 code_drive CODE6 100
+rcode7 code_drive CODE7 100
+
+* DEVICE UNDER TEST
+xdac VDDA VDDD 0 IREF VCM CLK RST_N EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN leed
+cloadp OUTP 0 2p
+cloadn OUTN 0 2p
+
+.control
+save v(outp) v(outn) v(vcm) v(iref) i(vdda) i(vddd) i(vmeas)
+foreach zero 0 1
+alterparam zero=$zero
+reset
+* A 100 ns print step lets the quiet stretches run on long time steps, because every time
+* point costs the logic cells. The clock and code edges still break the steps.
+tran 100n 14.5u
+
+* IDLE CURRENT, EN LOW AND CLK STOPPED
+let supply_ua = 1e6*(-i(vdda) - i(vddd) + i(vmeas))
+meas tran idle_ua avg supply_ua from=2u to=2.5u
+meas tran idle_vdda_ua avg i(vdda) from=2u to=2.5u
+meas tran idle_vddd_ua avg i(vddd) from=2u to=2.5u
+meas tran idle_iref_ua avg i(vmeas) from=2u to=2.5u
+meas tran iref_off_v find v(iref) at=2.5u
+let off_out = abs(v(outp)) + abs(v(outn))
+meas tran off_out_v max off_out from=2u to=2.5u
+let idle_vdda_ua = -1e6*idle_vdda_ua
+let idle_vddd_ua = -1e6*idle_vddd_ua
+let idle_iref_ua = 1e6*idle_iref_ua
+print idle_ua idle_vdda_ua idle_vddd_ua idle_iref_ua iref_off_v off_out_v
+
+* WAKE-UP
+* Code 255 puts half the full scale on the output, so the full scale is within 0.5 LSB once
+* V(OUTP, OUTN) stays within a quarter LSB of its final value.
+let vdiff = v(outp) - v(outn)
+meas tran vdiff_final find vdiff at=14.5u
+let quarter_lsb = vdiff_final/255/2
+let wake_err = abs(vdiff - vdiff_final)
+meas tran settled when wake_err=$&quarter_lsb cross=last
+let wake_us = (settled - 2.5u)*1e6
+meas tran outp_final find v(outp) at=14.5u
+meas tran outn_final find v(outn) at=14.5u
+meas tran vcm_final find v(vcm) at=14.5u
+let wake_cm_err_mv = 1000*abs((outp_final + outn_final)/2 - vcm_final)
+print wake_us vdiff_final wake_cm_err_mv
+let is_trim0 = $zero
+if is_trim0 > 0
+let wake_trim0_us = wake_us
+print wake_trim0_us
+else
+let wake_trim16_us = wake_us
+print wake_trim16_us
+end
+end
+.endc

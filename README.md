@@ -12,27 +12,30 @@ voltage, and a 5-bit trim sets the full scale.
 ## Block diagram
 
 ```
- CODE[7:0] CLK RST_N          TRIM[4:0]   IREF
-       |                          |         |
- +-----v------------+      +------v---------v-------------+
- | leed_logic       |      | leed_bias                     |
- | thermometer and  |      | cascoded nfet mirror, 5-bit   |
- | retiming flops   |      | trim bank, cascode, OTA bias  |
- +-----+------------+      +--+-----------+----------+-----+
-       | T, TB [63:1]         | IBP       | VBN      | IBO
-       | B, BB [1:0]          |           |          |
- +-----v----------------------v---+  +----v-----+    |
- | leed_array  8x8 knight-tour    |  | leed_sink|    |
- | pfet unit cells, cascodes,     |  | 2 x 25.5 |    |
- | switch pairs, VBP diode        |  | uA       |    |
- +-------+---------------+--------+  +--+----+--+    |
-         | SUMP          | SUMN         |    |       |
-         +------------------------------+    |       |
-         |               +-------------------+       |
- +-------v---------------v---------------------------v--+
- | leed_tia  fully differential two-stage OTA, 20 kOhm   |
- | Rf, 0.45 pF Cf, resistive-sense CMFB against VCM      |
- +-----------------+-------------------+-----------------+
+ CODE[7:0] CLK RST_N   EN          TRIM[4:0]   IREF
+       |           |    +-----------+  |          |
+       |           |    |           |  |          |
+ +-----v-----------v----v-+     +---v--v----------v------------+
+ | leed_logic             |     | leed_bias                    |
+ | thermometer and        |     | cascoded nfet mirror, 5-bit  |
+ | retiming flops         |     | trim bank, cascode, OTA bias |
+ |                        |     | EN buffers, power-down clamps|
+ +-----+------------------+     +--+-----------+---------+--+--+
+       | T, TB [63:1]              | IBP       | VBN     |  | IBO, OFF, ENA
+       | B, BB [1:0]               |           |         |  |
+ +-----v---------------------------v--+   +----v-----+   |  |
+ | leed_array  8x8 knight-tour        |   | leed_sink|   |  |
+ | pfet unit cells, cascodes,         |   | 2 x 25.5 |   |  |
+ | switch pairs, VBP diode            |   | uA       |   |  |
+ +-------+---------------+------------+   +--+----+--+   |  |
+         | SUMP          | SUMN              |    |      |  |
+         +-----------------------------------+    |      |  |
+         |               +------------------------+      |  |
+ +-------v---------------v-------------------------------v--v--+
+ | leed_tia  fully differential two-stage OTA, 20 kOhm          |
+ | Rf, 0.45 pF Cf, resistive-sense CMFB against VCM,            |
+ | output clamps to VSS while EN is low                         |
+ +-----------------+-------------------+------------------------+
                    OUTP                OUTN
 ```
 
@@ -113,6 +116,7 @@ output common mode above 20 mV. These and the other open points are in `signoff/
 | VCM | input | 0.9 V output common-mode reference |
 | CLK | input | 10 MHz clock |
 | RST_N | input | asynchronous active-low reset to code 0 |
+| EN | input | enable, active high, VDDD domain; low turns every bias current off, holds code 0 and pulls OUTP and OUTN to VSS |
 | CODE[7:0] | input | binary code, taken at the rising edge of CLK |
 | TRIM[4:0] | input | static full-scale trim, code 16 is the middle |
 | OUTP, OUTN | output | V(OUTP) − V(OUTN) = (code − 127.5) × 8 mV once trimmed |
@@ -121,7 +125,8 @@ output common mode above 20 mV. These and the other open points are in `signoff/
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
 ngspice, Magic, Yosys, Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`), and Python 3 with
-NumPy and pytest. `make plots` also needs matplotlib. `signoff` judges the design against the
+NumPy, pytest and the klayout module (the tour check reads the drawn array through it, and
+`layout/plot.py` draws its picture). `make plots` also needs matplotlib. `signoff` judges the design against the
 specification's limits in `signoff/leed.limits.toml`. Its last line is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list.
 
@@ -132,7 +137,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `make run` | simulates the whole DAC at the typical corner and prints every figure |
 | `make plots` | redraws the datasheet's plots in `doc/plots/` from the last `signoff run signoff/leed.toml` (`PLOT_PYTHON` names a Python with matplotlib) |
 | `make flow` | places and routes leed_logic with the stock OpenROAD flow in `build/flow` and prints its slack and routing figures (`doc/notes/leed_logic_flow.md`) |
-| `make crossings` | runs the short benches at the crossings of supply, temperature and passives, and powerup and tran at two of them (outside CI, `doc/notes/crossings.md`) |
+| `make crossings` | runs the short benches at the crossings of supply, temperature and passives, and powerup, tran and powerdown at two of them (outside CI, `doc/notes/crossings.md`) |
 | `make mc` | runs the static bench with 100 fixed seeds at tt_27C_1v80 and ss_m40C_1v70 and writes `doc/mc/static_mc.csv` and `doc/mc/summary.md` (outside CI; `MC_WORKERS` sets the cores, 8 by default) |
 
 `.ci/run` installs what the checks use and calls `make test`.
@@ -148,7 +153,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim, the model and its bench, the logic testbench runner, mismatch statistics and flow scripts |
 | `layout/` | Magic script that draws `leed_array`, and the script of its plot |
 | `flow/` | Yosys synthesis script and its make rules, and the OpenROAD flow's configuration, SDC and hooks |
-| `signoff/` | `leed.limits.toml` and `leed_array.limits.toml` (the specification's limits), `leed.toml`, `leed_array.toml`, `pending`, and `crossings/` for `make crossings` |
+| `signoff/` | `leed.limits.toml` and `leed_array.limits.toml` (the specification's limits), the locked limits of the blocks still to be drawn (`leed_bias`, `leed_sink`, `leed_tia`, `leed_macro`), `leed.toml`, `leed_array.toml`, `pending`, and `crossings/` for `make crossings` |
 | `tests/` | pytest and its cases |
 | `doc/` | `datasheet.md` with its plots in `plots/` (from `plots.py`), design notes, `design_review.rst`, the layout picture and the mismatch statistics in `mc/` |
 

@@ -31,6 +31,7 @@ Rows with mismatch use two fixed seeds at each corner.
 | VCM | input | output common-mode reference, a gate input |
 | CLK | input | sample clock, CODE is taken at its rising edge |
 | RST_N | input | asynchronous active-low reset, outputs go to code 0; release is synchronised to CLK |
+| EN | input | enable, active high (VDDD domain); low turns every bias current off, holds code 0 and pulls OUTP and OUTN to VSS; release is synchronised to CLK |
 | CODE[7:0] | input | binary code |
 | TRIM[4:0] | input | static full-scale trim, code 16 is the middle |
 | OUTP, OUTN | output | differential output, V(OUTP) − V(OUTN) = (code − 127.5) × 8 mV once trimmed |

@@ -194,7 +194,7 @@ the same benches give:
 - R5: `signoff sim signoff/crossings/leed_crossings.toml powerup --corner
   ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low --samples 0 -j 3 --out build/signoff/mend.powerup`.
 
-A third attempt, R7 above, lowered TRIM 16 by about 1.4 %. With the drawn array it gave
+A second attempt, R7 above, lowered TRIM 16 by about 1.4 %. With the drawn array it gave
 2.583 V at ff_125C_1v70_rc_high, still above 2.55 V, and it cost the trim its reach at
 ss_m40C_1v70_rc_low under mismatch, so it was not kept. The kept design (R8) gives 2.618 V at
 ff_125C_1v70_rc_high and 1.740 V at ss_m40C_1v70_rc_low on the drawn array (R9).

@@ -14,6 +14,9 @@ stack, which is one array cascode (lvt W=2 L=1) under a triode lvt device that s
 devices' drain-source voltage. Every cascode gate is self-biased by a res_high_po drop, and every
 current follows from IREF, so the bias has no zero-current state.
 
+The block also holds the power-down devices: the EN buffers on VDDA, the series switch on the
+IREF pin and the clamps on the bias nodes (`power_down.md`).
+
 Each sink in leed_sink is 51 units of I_M/20 (W=0.42 L=8) under one W=20 L=0.5 cascode.
 
 ## Results (schematic, a scratch deck of leed_bias alone with ideal loads)
@@ -42,8 +45,10 @@ plain process sections, so resistors were at their typical value.
   cascode is wider (W=20 L=0.5) to keep VBNC near 1.1 V, inside the pfet mirror's reach.
 - L=4 sinks gave 140 uV rms each at ff 125 C (a scratch .noise deck, not kept, 10 Hz to 5 MHz
   through 20 kOhm), 198 uV for the pair. L=8 gives 98 uV each, 139 uV for the pair.
-- At ff, 125 C, 1.9 V and TRIM 31 the unit devices see 0.51 V, above the 0.4 V aim. The triode
-  device of the VCASP stack should be made wider once the cell headroom at ss is known.
+- At ff, 125 C, 1.9 V and TRIM 31 the unit devices see 0.51 V, above the 0.4 V aim. A wider
+  triode device in the VCASP stack would lower it, but it also lowers the unit devices' Vds at
+  ss, -40 C, where the headroom is least. It was not changed, and the item stands in
+  `signoff/pending` as `bias_vcasp_triode` until the bias is drawn.
 - VBP settles slowly after power-up. The supply ramp drags it up with VDDA through the array's
   gate capacitance (1.63 V at the end of a 1 us ramp at tt), and only IBP (3.3 uA) pulls it back,
   so the outputs need about 5 us after IREF arrives (scratch start-up run of the analog core

@@ -22,12 +22,12 @@ runs the bench, and in `build/flow` otherwise.
 |---|---|
 | clock (CLK) | 100 ns |
 | clock uncertainty | 0.25 ns |
-| input delay (CODE, RST_N) | 20 ns |
+| input delay (CODE, RST_N, EN) | 20 ns |
 | output delay (T, TB, B, BB) | 20 ns |
 | input driver | sky130_fd_sc_hd__buf_2 |
 | output load | 30 fF |
 | derate | 0.95 early, 1.05 late |
-| RST_N | at most 100 ns to the synchroniser, no removal check |
+| RST_N, EN | at most 100 ns to the synchroniser, no removal check |
 
 The 30 fF load covers the longest switch line drawn in leed_array (27 fF) and its switch gate.
 Port budgets count from the mean clock arrival at the registers (`at_mean_arrival` from
@@ -53,19 +53,18 @@ it gets one site of padding on each side before every detailed placement.
 
 ## Results
 
-`make flow` on 3 cores took 84 to 90 s in three runs and printed the figures below each time.
-The script now gives the flow one core, as one worker of a signoff run, and the CI run of commit
-b6f1e84 printed the same figures.
-The worst setup path runs from CODE[4] through the decoder to the flop of T[17] at the slow
-corner. The worst hold path runs from reset_sync[0] to reset_sync[1] at the fast corner, after
-the flow put a delay cell between them. Both figures include the recovery and removal checks. `signoff sim signoff/leed.toml flow
---corner tt_27C_1v80` gave the same figures in 86 s on 3 cores.
+With the EN pin added, `python3 -m leed.flow` on one core took 2 min 56 s and printed the
+figures below. The worst setup path runs from CODE[7] through the decoder to the flop of TB[61]
+at the slow corner. The worst hold path runs from reset_sync[0] to reset_sync[1] at the fast
+corner, after the flow put a delay cell between them. Both figures include the recovery and
+removal checks. The path from EN to the synchroniser has 78.56 ns of slack against its 100 ns
+bound at the slow corner.
 
 | Figure | slow | fast | Worst | Limit |
 |---|---|---|---|---|
-| setup slack (ns) | 76.5158 | 78.8305 | 76.5158 | ≥ 0 |
-| hold slack (ns) | 1.4157 | 0.3093 | 0.3093 | ≥ 0 |
+| setup slack (ns) | 76.3288 | 78.8410 | 76.3288 | ≥ 0 |
+| hold slack (ns) | 1.3824 | 0.3086 | 0.3086 | ≥ 0 |
 | detailed route violations | | | 0 | 0 |
 
 The die is 130 µm by 130 µm with a core of 110 µm by 110 µm, and the finished design holds
-6460 µm² of cells, 54 % of the core.
+6549 µm² of cells, 55 % of the core.

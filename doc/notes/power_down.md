@@ -1,0 +1,70 @@
+# Power-down design notes
+
+EN is a VDDD-domain input, active high. With EN low every bias current of the macro stops, the
+switch lines hold code 0 and both outputs are pulled to VSS. The SoC is expected to stop CLK and
+may leave IREF connected.
+
+## Circuit
+
+The logic folds EN into the asynchronous reset of its two-flop synchroniser
+(`reset_n = RST_N & EN`), so EN low clears the switch lines at once, exactly as RST_N does, and
+the lines take CODE again from the third rising CLK edge after EN rises.
+
+In `leed_bias` a pair of inverters on VDDA buffers EN into OFF (high while the macro is off) and
+ENA (its complement). VDDD may sit 0.2 V below VDDA, so a pfet gated straight from EN would not
+turn fully off. Both inverters are W=0.42 L=0.5, which keeps the current of the first one small
+when its input sits 0.2 V below VDDA.
+
+| Device | Node | With EN low | Size | Reason |
+|---|---|---|---|---|
+| xsrp, xsrn | IREF pin to iref_in | open | lvt pfet W=2 L=0.5, nfet W=1 L=0.5 | a transmission gate, because the pin sits near 1.1 V at ss and -40 C, where neither device alone has much overdrive |
+| xcrg | refg, the reference diode gate | VSS | nfet W=0.42 L=1 | L=1 keeps the leakage far below a 1 uA unit at ff and 125 C |
+| xctr | trg, the trim reference gate | VSS | nfet W=0.42 L=1 | as above |
+| xcbg | bg, the IBP diode gate | VSS | nfet W=0.42 L=1 | so nothing pulls against the VBP and VCASP clamps |
+| xcvbn, xcvbnc | VBN, VBNC | VSS | nfet W=0.42 L=1 | sinks off |
+| xcmg | mg, the master mirror gate | VDDA | pfet W=0.42 L=0.5 | I_M off |
+| xcvbp | VBP | VDDA | pfet W=1 L=0.5 | lifts about 20 pF of array gates within a microsecond |
+| xcvcp | VCASP | VDDA | pfet W=0.42 L=0.5 | array cascodes off |
+| Xoffb (leed_ota_core) | vbn of the OTA | VSS | nfet W=0.42 L=1 | tail, sinks, CMFB tails and replica off |
+| Xoffl (leed_ota_core) | vpbo of the OTA | VDDA | pfet W=0.42 L=0.5 | output loads off |
+| Xoffp, Xoffn (leed_ota_core) | OUTP, OUTN | VSS | nfet W=1 L=0.5 | defined outputs, about 2 fF beside the 2 pF load |
+
+The series switch is needed because the 23 kOhm reference resistor runs from IREF to the diode
+gate. With only the gate pulled down, the pin would still sink its whole 10 uA at about 0.25 V.
+With the switch open the pin rises to the compliance of the SoC's source and its current falls to
+what the switch leaks.
+
+## Wake-up
+
+When EN rises the reference and the master mirror are back within a few hundred nanoseconds.
+VBP is the slow node. It starts at VDDA and only IBP (0.32 I_M, 2.5 uA at TRIM 0 and 3.3 uA at
+TRIM 16) pulls the array's gates down, so TRIM 0 wakes slowest. The full scale follows once VBP
+comes within a fraction of a millivolt of its final value.
+
+## Benches
+
+`tb/powerdown.sp` runs the whole macro with its logic from an IREF fed by a pfet mirror on its own
+supply. Codes 255 and 0 run at 10 MS/s, EN falls during code 0 and the clock stops. The idle
+current into VDDA, VDDD and IREF is averaged from 2 to 2.5 us, 1.5 us after EN fell. EN then
+rises, the clock runs for four edges and loads code 255, and the output is followed for 12 us.
+Code 255 puts half the full scale on the output, so the full scale is settled to 0.5 LSB once
+V(OUTP, OUTN) stays within a quarter LSB of its final value. The deck runs at TRIM 16 and again
+at TRIM 0.
+
+## Failures met
+
+- The first cut clamped only the bias nodes of `leed_bias` and the outputs. With EN low the
+  current into VDDA was still 105 uA 0.5 us after EN fell and 45 uA at 1.4 us, falling as 1/t
+  (a scratch deck of leed_analog at tt with the extracted array, no logic, not kept). With IBO
+  gone, each diode-connected gate of the OTA's bias chain discharged only through its own
+  falling subthreshold current, while its mirrors, 32 times wider for the output loads and about
+  50 times for the vbn legs, kept conducting. Clamping vbn to VSS and vpbo to VDDA, with ENA
+  routed to the OTA, brought the same deck to 0.11 uA 1 us after EN fell.
+- The first power-down deck read 3.5 uA of idle current at tt, 3.4 uA of it from VDDD. The
+  code for the wake-up changed inside the idle window, and the decoder, which runs with EN low,
+  switched. The code now changes before the window.
+- The first power-down deck used a 10 ns print step over 15 us and ran for over 20 minutes a
+  run at tt. ngspice bounds the time step by the print step, and every time point costs the
+  logic cells, so the deck now uses 100 ns, with the clock and code edges still breaking the
+  steps. The wake-up time at TRIM 16 and tt read 5.68 us either way (5.68 us in the scratch
+  deck without logic at 10 ns).
