@@ -38,8 +38,12 @@ pytest: build/layout/leed_array.gds
 tourcheck: build/layout/leed_array.gds
 	$(PYTHON) -m leed.tour_check build/layout/leed_array.gds
 
+# Each deck that holds the logic's cells takes about 3.5 GB, and nine of them run at the three
+# corners, so signoff runs at most five simulations at once to stay inside 24 GB.
+SIGNOFF_JOBS ?= 5
+
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 test: pytest tourcheck signoff
 	@echo "== open items (signoff/pending)"; cat signoff/pending

@@ -47,6 +47,52 @@ powerup and tran were run at the two crossings that threaten them most:
   phase margin of the short runs and the smallest untrimmed full scale, against the floor of
   start_up_full_scale.
 
+## Rerun on the current design
+
+R10 and R11 reran `make crossings` on the current design: the power-down switches and clamps,
+the common-mode mend of `leed_ota.md`, the drawn array as Magic extracts it, and the logic with
+junction areas. The power-down devices take mismatch draws of their own, so the seeds are other
+parts than in R1 to R9. Static figures are the worst of seeds 1 and 2. Every figure meets its
+limit unless it is marked missed.
+
+| Bench | Figure | Limit | ss_m40C_1v70 | ff_125C_1v70 | ss_m40C_1v70_rc_low | ss_125C_1v90_rc_low | ff_125C_1v90_rc_high | ff_125C_1v70_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| static, R10 | dnl_lsb | <= 0.5 | 0.153 | 0.110 | 0.153 | 0.107 | 0.112 | 0.111 |
+| static, R10 | inl_lsb | <= 1.0 | 0.379 | 0.270 | 0.377 | 0.263 | 0.273 | 0.274 |
+| static, R10 | vbp_trim31_v | >= 0.35 | 0.430 | 0.675 | 0.428 | 0.846 | 0.878 | 0.679 |
+| static, R10 | vcasp_trim31_v | >= 0.25 | 0.489 | 0.764 | 0.485 | 0.769 | 0.973 | 0.774 |
+| static, R10 | out_cm_err_mv | <= 20 | 9.19 | 5.90 | 8.49 | 4.96 | 5.19 | 6.11 |
+| loop, R10 | pm_deg | >= 55 | 80.6 | 63.4 | 66.3 | 62.7 | 77.7 | 76.6 |
+| loop, R10 | cm_pm_deg | >= 45 | 67.3 | 53.7 | 54.1 | 53.0 | 67.2 | 66.9 |
+| trim, R10 | fs_err_pct | -1 to +1 | -0.62 | -0.08 | +0.06 | -0.16 | +0.75 | +0.41 |
+| trim, R10 | range_lo_pct | <= -20 | -23.2 | -23.4 | -23.2 | -23.8 | -23.2 | -23.2 |
+| trim, R10 | range_hi_pct | >= 20 | +21.8 | +22.1 | +21.8 | +22.5 | +21.9 | +21.9 |
+| trim, R10 | untrimmed_pct | printed | +12.5 | -1.5 | -14.7 | -3.1 | +28.7 | +28.3 |
+| tran, R11 | err_lsb | <= 1 | | | 0.124 | | | 0.115 |
+| tran, R11 | settle_ns | <= 80 | | | 36.0 | | | 65.9 |
+| tran, R11 | power_mw | <= 4 at tt | | | 2.16 | | | 2.27 |
+| powerup, R11 | vcm_err_mv | <= 20 | | | 2.64 | | | 0.29 |
+| powerup, R11 | fs_v | 1.70 to 2.55 | | | 1.740 | | | 2.617 missed |
+| powerup, R11 | fs_settle_us | printed | | | 6.09 | | | 5.83 |
+| powerup, R11 | fs_settle_late_us | printed | | | 5.68 | | | 5.62 |
+| powerdown, R11 | idle_ua | <= 1 at tt | | | POWERDOWN_SS | | | 19.07 |
+| powerdown, R11 | wake_us, TRIM 16 and 0 | <= 10 | | | POWERDOWN_SS | | | 5.68, 6.76 |
+| powerdown, R11 | wake_cm_err_mv | <= 20 | | | POWERDOWN_SS | | | 0.27 |
+
+Blank cells were not run, as in R1 and R2. The common-mode mend lifted the lowest common-mode
+phase margin of the crossings from 47.6 to 53.0 deg and brought the worst output common mode
+with seeds from 16.3 to 9.2 mV. The start-up full scale at ff_125C_1v70_rc_high is still above
+its window, as in R2, R5, R7 and R9 below. The idle current at ff and 125 C is the off-state
+leakage of the OTA's lvt output loads (about 10 uA each with their gates at VDDA), which only
+the typical corner budgets.
+
+- R10: `signoff sim signoff/crossings/leed_crossings.toml static loop trim --corner
+  ss_m40C_1v70,ff_125C_1v70,ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low,ff_125C_1v90_rc_high,ff_125C_1v70_rc_high
+  --samples 2 -j 2 --out build/signoff/crossings.short` (about 40 min on 2 cores).
+- R11: `signoff sim signoff/crossings/leed_crossings.toml powerup tran powerdown --corner
+  ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low --samples 0 -j 2 --out build/signoff/crossings.long`.
+  POWERDOWN_SS_NOTE
+
 ## Results
 
 Runs, from the project's root, with the bias as it was before the mend below:
