@@ -173,8 +173,8 @@ xenn ENA OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 
 * The resistor ties IREF to the diode gate, so the pin itself is opened, or the pulled-down gate
 * would still sink the whole reference. A transmission gate, because the pin sits near 1.1 V at
-* ss and -40 C, where neither device alone has much overdrive. On, it drops about 10 mV at
-* 10 uA, which only raises the pin. Off, it leaks pA at tt with the pin at its source's compliance.
+* ss and -40 C, where neither device alone has much overdrive. Its on-drop only raises the pin.
+* Off, with the pin at its source's compliance, it leaks 0.5 nA at tt and 0.2 uA at ff, 125 C.
 xsrp iref_in OFF IREF VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrn iref_in ENA IREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -41,8 +41,9 @@ voltage, and a 5-bit trim sets the full scale.
 
 ## Results
 
-The figures below come from the CI run of commit b6f1e84 on 2026-12-23 (`.ci/run`, which calls
-`make test` and so `signoff run` on both configurations), unless a row names another run. Every
+The figures below come from the CI run of commit b6f1e84 on 2026-12-23, before EN, its power-down
+devices and the common-mode mend were added, and are not yet replaced by a run of this design. They come from `.ci/run`, which calls
+`make test` and so `signoff run` on both configurations, unless a row names another run. Every
 whole-DAC bench simulates the drawn leed_array as Magic extracts it (capacitance only), with the
 other blocks on the schematic and their estimated wire loads, and the logic as the kit's cells.
 Rows with mismatch give the range over the two fixed seeds. The whole run took 22.6 minutes on
@@ -99,11 +100,12 @@ scale. At tt with seed 1 it gives an LSB of 8.05 mV at TRIM 16, VBP 0.653 V and 
 device. The powerup bench reads its outputs from 6.94 µs because VBP needs up to 4.7 µs after
 IREF arrives, as the table shows.
 
-Two runs outside CI complete the picture. `make crossings` ran the short benches at five more
-combinations of supply, temperature and passives (`doc/notes/crossings.md`). `make mc` ran the
-static bench over 100 seeds at tt and ss, on the schematic array with its estimated wire loads
-before the drawn array was merged (`doc/mc/summary.md`). At ss three of those seeds put the
-output common mode above 20 mV. These and the other open points are in `signoff/pending`.
+Two runs outside CI complete the picture, both on the current design. `make crossings` ran the
+short benches at five more combinations of supply, temperature and passives (runs R10 and R11 in
+`doc/notes/crossings.md`). `make mc` ran the static bench over 100 seeds at tt and ss with the
+extracted array (`doc/mc/summary.md`): no seed missed a row, and the worst figures were 0.68 LSB
+of INL, 0.22 LSB of DNL and 17.6 mV of output common mode. The open points are in
+`signoff/pending`.
 
 ## Pins
 
