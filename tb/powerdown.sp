@@ -9,7 +9,8 @@ LEED power-down: EN falls while codes run, idle current with CLK stopped, then w
 .include ../spice/leed.spice
 .include ../build/logic/leed_logic.spice
 
-.options klu
+* No KLU: while EN is low it takes about 37 Newton iterations a time point against 4 with the
+* default solver and holds the step near 1 ns, so the run at ss, -40 C never ended (doc/notes/benches.md).
 * zero=0 runs at TRIM 16, zero=1 at TRIM 0, where IBP is smallest and VBP slowest to settle.
 .param zero=0
 

@@ -9,8 +9,8 @@ LEED start-up from a supply ramp, then codes 0 and 255
 .include ../spice/leed.spice
 .include ../build/logic/leed_logic.spice
 
-* KLU halves the time of each iteration on the logic's cells.
-.options klu
+* No KLU: on this deck it takes about 19 Newton iterations a time point against 4 with the
+* default solver, and the run takes three times as long (doc/notes/benches.md).
 * late=0: IREF and VCM are there before the supplies ramp. late=1: VDDA and VDDD first,
 * then IREF at 1.1 us, then VCM rising from 0 V at 1.2 us, as in an SoC whose references come up last.
 .param late=0

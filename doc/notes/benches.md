@@ -37,7 +37,7 @@ full-scale step until the output stays within half an LSB of its value at the en
 - The first transient bench used a 0.1 ns print step. ngspice also takes the print step as the
   largest time step, and with every node saved the run grew past 3.7 GB and ten minutes. The
   print step is now 1 ns, only the measured nodes are saved, and KLU halves the time of each
-  Newton iteration on the logic's cells (65 s against 140 s for the first 400 ns at tt, in a scratch copy of
+  Newton iteration of this deck on the logic's cells (65 s against 140 s for the first 400 ns at tt, in a scratch copy of
   the signoff deck that is not kept).
 - The powerup bench found the TIA latched with both outputs near 0.67 V after the supply ramp,
   with or without the references present. The cause and fix are in `leed_ota.md`.
@@ -59,3 +59,12 @@ full-scale step until the output stays within half an LSB of its value at the en
   of 2ffade7 at ss_m40C_1v70 end with `.param vddd=1.7`). The model bench reuses the static deck
   with only the corner's header at its top, where the default would have won and driven the
   switch lines at 1.8 V at ss and ff. The decks now leave `vddd` to the corner.
+- The powerdown deck did not finish at ss_m40C_1v70: its first run went past 37 minutes and was
+  stopped, while the tran deck at the same corner took about 4 minutes. Both decks used KLU.
+  The tool notes of the design machines (section "ngspice") record, from `rusage all` on copies
+  of the decks at 99eb8b2, about 37 Newton iterations a time point with KLU against 4.3 without
+  while EN is low, with the step held near 1 ns, and 19 against 4.2 for the powerup deck at tt. The powerdown and powerup decks now use ngspice's default solver, and the
+  powerdown deck finishes at ss_m40C_1v70 in 11.6 minutes (`signoff sim signoff/leed.toml
+  powerdown --corner ss_m40C_1v70 --samples 0`, schematic with the extracted array, alone beside
+  one other simulation). The tran deck keeps KLU, because its clock runs throughout and KLU is
+  there about three times faster.

@@ -75,9 +75,9 @@ limit unless it is marked missed.
 | powerup, R11 | fs_v | 1.70 to 2.55 | | | 1.740 | | | 2.617 missed |
 | powerup, R11 | fs_settle_us | printed | | | 6.09 | | | 5.83 |
 | powerup, R11 | fs_settle_late_us | printed | | | 5.68 | | | 5.62 |
-| powerdown, R11 | idle_ua | <= 1 at tt | | | not finished | | | 19.07 |
-| powerdown, R11 | wake_us, TRIM 16 and 0 | <= 10 | | | not finished | | | 5.68, 6.76 |
-| powerdown, R11 | wake_cm_err_mv | <= 20 | | | not finished | | | 0.27 |
+| powerdown, R11, R12 | idle_ua | <= 1 at tt | | | 0.099 | | | 19.07 |
+| powerdown, R11, R12 | wake_us, TRIM 16 and 0 | <= 10 | | | 5.72, 6.90 | | | 5.68, 6.76 |
+| powerdown, R11, R12 | wake_cm_err_mv | <= 20 | | | 2.58 | | | 0.27 |
 
 Blank cells were not run, as in R1 and R2. The common-mode mend lifted the lowest common-mode
 phase margin of the crossings from 47.6 to 53.0 deg and brought the worst output common mode
@@ -92,8 +92,11 @@ the typical corner budgets.
 - R11: `signoff sim signoff/crossings/leed_crossings.toml powerup tran powerdown --corner
   ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low --samples 0 -j 2 --out build/signoff/crossings.long`.
   Its powerdown run at ss_m40C_1v70_rc_low was killed for lack of memory while CI ran beside
-  it, and a rerun alone was stopped unfinished after about 20 minutes, so that cell is open
-  (`power_down_ss` in `signoff/pending`).
+  it, and a rerun alone was stopped unfinished after about 20 minutes.
+- R12: `signoff sim signoff/crossings/leed_crossings.toml powerdown --corner ss_m40C_1v70_rc_low
+  --samples 0`, the same design with the powerdown deck on ngspice's default solver in place of
+  KLU (`benches.md`), 11.7 minutes beside one other simulation. It fills the cells that R11 left
+  open.
 
 ## Results
 

@@ -68,3 +68,9 @@ at TRIM 0.
   logic cells, so the deck now uses 100 ns, with the clock and code edges still breaking the
   steps. The wake-up time at TRIM 16 and tt read 5.68 us either way (5.68 us in the scratch
   deck without logic at 10 ns).
+- The power-down deck did not finish at ss_m40C_1v70 with KLU, which there needs about nine
+  times the Newton iterations of the default solver while EN is low. Without KLU it runs in
+  11.6 minutes and meets every power-down row at ss: idle 0.096 uA, wake-up 5.81 us at TRIM 16
+  and 7.00 us at TRIM 0, common mode 3.0 mV after wake-up (`signoff sim signoff/leed.toml
+  powerdown --corner ss_m40C_1v70 --samples 0`, schematic with the extracted array). The rows
+  are now judged at every corner (`benches.md`).
