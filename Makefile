@@ -49,7 +49,7 @@ test: pytest tourcheck signoff
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 run: all
-	signoff sim signoff/leed.toml static tran loop noise powerup powerdown trim model logic flow --corner $(TYPICAL) --samples 0
+	signoff sim signoff/leed.toml static tran loop noise powerup powerdown wakeup trim model logic flow --corner $(TYPICAL) --samples 0
 
 # CROSSINGS OF SUPPLY, TEMPERATURE AND PASSIVES
 # Outside CI, which runs every signoff/*.toml, so the configuration sits one folder down.
@@ -62,7 +62,7 @@ crossings: all
 	signoff validate $(CROSSINGS)
 	signoff sim $(CROSSINGS) static loop trim --corner $(CROSSINGS_SHORT) --samples 2 -j $(CROSSINGS_CORES) --out build/signoff/crossings.short; \
 	short=$$?; \
-	signoff sim $(CROSSINGS) powerup tran powerdown --corner $(CROSSINGS_LONG) --samples 0 -j $(CROSSINGS_CORES) --out build/signoff/crossings.long; \
+	signoff sim $(CROSSINGS) powerup tran powerdown wakeup --corner $(CROSSINGS_LONG) --samples 0 -j $(CROSSINGS_CORES) --out build/signoff/crossings.long; \
 	long=$$?; \
 	test $$short = 0 -a $$long = 0
 

@@ -1,4 +1,4 @@
-LEED power-down: EN falls while codes run, idle current with CLK stopped, then wake-up
+LEED power-down: EN falls while codes run, then the idle current with CLK stopped
 .include ../spice/leed_bias.spice
 .include ../spice/leed_array.spice
 .include ../spice/leed_sink.spice
@@ -11,7 +11,7 @@ LEED power-down: EN falls while codes run, idle current with CLK stopped, then w
 
 * No KLU: while EN is low it takes about 37 Newton iterations a time point against 4 with the
 * default solver and holds the step near 1 ns, so the run at ss, -40 C never ended (doc/notes/benches.md).
-* zero=0 runs at TRIM 16, zero=1 at TRIM 0, where IBP is smallest and VBP slowest to settle.
+* zero=0 runs at TRIM 16, zero=1 at TRIM 0.
 .param zero=0
 
 * SUPPLIES
@@ -43,17 +43,13 @@ rtrim3 0 TRIM3 1k
 * CLOCK, RESET, EN AND CODE, 1 ns edges through 100 Ohm
 * Reset is released at 120 ns and the edges at 350 and 450 ns load codes 255 and 0. EN falls
 * at 520 ns, while code 0 is being driven, and the clock stops after its edge at 550 ns. The
-* code for the wake-up, 255, is set at 1.2 us, because the decoder switches with EN low too,
-* and the idle current is then read from 2 to 2.5 us with every input still. EN rises at
-* 2.5 us, the clock runs again from 2.55 us, and its third edge, at 2.75 us, loads code 255,
-* which is held to the end. The logic cells make every clock edge expensive, so there are
-* only ten of them.
-vclk1 clk_first 0 pulse(0 {vddd} 50n 1n 1n 49n 100n 6)
-vclk2 clk_drive clk_first pulse(0 {vddd} 2.55u 1n 1n 49n 100n 4)
+* code changes to 255 at 1.2 us, because the decoder switches with EN low too, and the idle
+* current is then read from 2 to 2.5 us with every input still.
+vclk clk_drive 0 pulse(0 {vddd} 50n 1n 1n 49n 100n 6)
 rclk clk_drive CLK 100
 vrst rst_drive 0 pwl(0 0 120n 0 121n {vddd})
 rrst rst_drive RST_N 100
-ven en_drive 0 pwl(0 {vddd} 520n {vddd} 521n 0 2.5u 0 2.501u {vddd})
+ven en_drive 0 pwl(0 {vddd} 520n {vddd} 521n 0)
 ren en_drive EN 100
 vcode code_drive 0 pwl(0 0 300n 0 301n {vddd} 400n {vddd} 401n 0 1.2u 0 1.201u {vddd})
 rcode0 code_drive CODE0 100
@@ -72,13 +68,13 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
 .control
-save v(outp) v(outn) v(vcm) v(iref) i(vdda) i(vddd) i(vmeas)
+save v(outp) v(outn) v(iref) i(vdda) i(vddd) i(vmeas)
 foreach zero 0 1
 alterparam zero=$zero
 reset
-* A 100 ns print step lets the quiet stretches run on long time steps, because every time
+* A 100 ns print step lets the quiet stretch run on long time steps, because every time
 * point costs the logic cells. The clock and code edges still break the steps.
-tran 100n 14.5u
+tran 100n 2.5u
 
 * IDLE CURRENT, EN LOW AND CLK STOPPED
 let supply_ua = 1e6*(-i(vdda) - i(vddd) + i(vmeas))
@@ -93,28 +89,5 @@ let idle_vdda_ua = -1e6*idle_vdda_ua
 let idle_vddd_ua = -1e6*idle_vddd_ua
 let idle_iref_ua = 1e6*idle_iref_ua
 print idle_ua idle_vdda_ua idle_vddd_ua idle_iref_ua iref_off_v off_out_v
-
-* WAKE-UP
-* Code 255 puts half the full scale on the output, so the full scale is within 0.5 LSB once
-* V(OUTP, OUTN) stays within a quarter LSB of its final value.
-let vdiff = v(outp) - v(outn)
-meas tran vdiff_final find vdiff at=14.5u
-let quarter_lsb = vdiff_final/255/2
-let wake_err = abs(vdiff - vdiff_final)
-meas tran settled when wake_err=$&quarter_lsb cross=last
-let wake_us = (settled - 2.5u)*1e6
-meas tran outp_final find v(outp) at=14.5u
-meas tran outn_final find v(outn) at=14.5u
-meas tran vcm_final find v(vcm) at=14.5u
-let wake_cm_err_mv = 1000*abs((outp_final + outn_final)/2 - vcm_final)
-print wake_us vdiff_final wake_cm_err_mv
-let is_trim0 = $zero
-if is_trim0 > 0
-let wake_trim0_us = wake_us
-print wake_trim0_us
-else
-let wake_trim16_us = wake_us
-print wake_trim16_us
-end
 end
 .endc

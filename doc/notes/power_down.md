@@ -43,13 +43,17 @@ comes within a fraction of a millivolt of its final value.
 
 ## Benches
 
-`tb/powerdown.sp` runs the whole macro with its logic from an IREF fed by a pfet mirror on its own
-supply. Codes 255 and 0 run at 10 MS/s, EN falls during code 0 and the clock stops. The idle
-current into VDDA, VDDD and IREF is averaged from 2 to 2.5 us, 1.5 us after EN fell. EN then
-rises, the clock runs for four edges and loads code 255, and the output is followed for 12 us.
-Code 255 puts half the full scale on the output, so the full scale is settled to 0.5 LSB once
-V(OUTP, OUTN) stays within a quarter LSB of its final value. The deck runs at TRIM 16 and again
-at TRIM 0.
+Two decks run the whole macro with its logic, from an IREF fed by a pfet mirror on its own
+supply, each at TRIM 16 and again at TRIM 0.
+
+- `tb/powerdown.sp` runs codes 255 and 0 at 10 MS/s, lets EN fall during code 0 and stops the
+  clock. The idle current into VDDA, VDDD and IREF is averaged from 2 to 2.5 us, 1.5 us after EN
+  fell. The deck is short, because the fault `iref_switch` reruns it.
+- `tb/wakeup.sp` starts from the power-down state (EN low, CLK stopped, code 255 on the pins,
+  IREF at its source's compliance in the operating point). EN rises at 1 us, the clock runs for
+  four edges and loads code 255, and the output is followed for 12 us. Code 255 puts half the
+  full scale on the output, so the full scale is settled to 0.5 LSB once V(OUTP, OUTN) stays
+  within a quarter LSB of its final value.
 
 ## Failures met
 
@@ -63,8 +67,8 @@ at TRIM 0.
 - The first power-down deck read 3.5 uA of idle current at tt, 3.4 uA of it from VDDD. The
   code for the wake-up changed inside the idle window, and the decoder, which runs with EN low,
   switched. The code now changes before the window.
-- The first power-down deck used a 10 ns print step over 15 us and ran for over 20 minutes a
-  run at tt. ngspice bounds the time step by the print step, and every time point costs the
+- The first power-down deck, which then also held the wake-up, used a 10 ns print step over
+  15 us and ran for over 20 minutes a run at tt. ngspice bounds the time step by the print step, and every time point costs the
   logic cells, so the deck now uses 100 ns, with the clock and code edges still breaking the
   steps. The wake-up time at TRIM 16 and tt read 5.68 us either way (5.68 us in the scratch
   deck without logic at 10 ns).
@@ -73,4 +77,7 @@ at TRIM 0.
   11.6 minutes and meets every power-down row at ss: idle 0.096 uA, wake-up 5.81 us at TRIM 16
   and 7.00 us at TRIM 0, common mode 3.0 mV after wake-up (`signoff sim signoff/leed.toml
   powerdown --corner ss_m40C_1v70 --samples 0`, schematic with the extracted array). The rows
-  are now judged at every corner (`benches.md`).
+  are now judged at every corner (`benches.md`). That deck still held the wake-up after the
+  idle window, so the fault `iref_switch`, which needs only the idle current, reran all of it
+  (969 s at tt in the CI run of 89950ff). The wake-up now has
+  its own deck, and the power-down deck ends after the idle window.
