@@ -84,6 +84,83 @@ VCM. The phase margins are from `signoff sim signoff/leed.toml loop --corner ff_
 255 for both seeds at every corner, at most 20 mV, and `make mc` gives its statistics over 100
 seeds.
 
+## Where the spread comes from
+
+We split the mismatch spread of the output common mode at ss_m40C_1v70 into the device groups
+of the CMFB balance. The deck is the static bench's run.sp as `signoff sim` writes it, with the
+same header, `.option seed` and netlist, so every seed draws the same mismatch as in `make mc`.
+Only the stimulus changes: the switch lines are held by one control voltage, and an operating
+point is taken at codes 0, 128 and 255. Its folded figure matches `doc/mc/static_mc.csv` within
+0.001 mV for each of seeds 1 to 20, and its nominal error is +3.06 mV.
+
+Every FET's mismatch in the PDK is a Vt shift (delvto), and each res_high_po has its own head
+and body resistance. For each seed we ran the operating points with full mismatch, then with
+one group's delvto or resistances altered back to their nominal values, then with all five
+groups at nominal. Altering the instances keeps every other draw of the seed. The contribution
+of a group is the full error less the error without that group's mismatch. The remainder
+(all other devices) is the error with all five groups at nominal less the nominal error.
+
+| Group | Devices | Estimate | Sigma | Share of variance |
+|---|---|---|---|---|
+| Fold sources against the CMFB diode | Xfp_1..7, Xfn_1..7, Xpdb_1..7 | 5.8 mV | 4.89 mV | 0.55 |
+| Main tail against the replica tail | Xtail, Xrtail | 1.7 mV | 2.35 mV | 0.13 |
+| Sinks against the CMFB tails | Xsp, Xsn, Xcmta, Xcmtb | 1.7 mV | 2.42 mV | 0.14 |
+| CMFB pair Vt offset | Xcma, Xcmb | 2 mV | 2.86 mV | 0.19 |
+| Sense resistor ratio | XRsp, XRsn of leed_ota_sense | 2.5 mV | 1.18 mV | 0.03 |
+| All other devices | bias, array, leed_sink, cascodes, pairs, output stage | | 0.76 mV | 0.01 |
+| Output common-mode error | | | 6.58 mV | 1 |
+
+The sigmas are of the signed contribution at the output at code 0, over seeds 1 to 20 at
+ss_m40C_1v70, on the schematic. The sense term has the same sigma at code 255 with the opposite
+sign. The share is the group's variance over the variance of the error. The shares add to 1.05 at ss because the groups' sample covariances over 20 seeds
+are not zero. The estimate column is the hand estimate that this study checked.
+
+The groups add linearly. The nominal error plus the six contributions gives the full error of
+every seed within 0.08 mV (0.036 mV rms) at codes 0 and 255.
+
+The signed error had a sigma of 6.58, 7.09 and 7.74 mV at codes 0, 128 and 255, a mean of
++1.0 mV at code 0, and a folded mean of 6.83 mV (sigma 3.97 mV) over the same 20 seeds. The
+folded sigma in `doc/mc/summary.md` therefore understates the signed spread by almost half. The
+output common mode at full scale over the 100 seeds of `make mc` has a sigma of 6.65 mV.
+
+The fold sources against the CMFB diode remain the largest group, with about half the variance,
+but the hand estimate was 20 % high for them. The main tail, the sinks and the CMFB pair are
+each 40 to 70 % above their estimates. The estimate for the pair matches one device's Vt sigma
+(5.456 mV um over the root of W L, 2.2 mV), whereas the offset is the difference of two devices
+(3.2 mV expected, 2.86 mV measured). The sense resistors give half the estimate. The body
+coefficient of res_high_po (2.06 % um) gives 0.35 % per resistor at W=0.35 L=108, which
+predicts 1.35 mV at the full-scale differential output of 1.1 V, and 20 seeds gave 1.18 mV. The
+sense term has opposite signs at codes 0 and 255 (correlation -1.00) and is 0.005 mV at 128.
+
+The currents of the CMFB balance give the same picture. Over the 20 seeds at ss,
+Idiode - Ifold had a sigma of 0.78 uA, Itail/2 - Ireplica 0.38 uA and Isink - Icmfb_tail
+0.34 uA. Ir computed from these terms equals half the difference of the CMFB pair's drain
+currents within 0.7 nA. The fold switch-off moves CMS by 6.55 mV per uA of Ir (median of 17
+seeds, 6.41 to 6.92), close to the 6.3 mV per uA above. At that gain the three current terms
+give 5.13, 2.45 and 2.24 mV. The sinks' group also holds the difference of the two CMFB tails,
+which reaches CMS through Rdeg rather than through Ir. Of its 2.42 mV, the sinks' mean against
+the tails' mean gives 2.01 mV and the tails' difference 0.84 mV.
+
+At tt_27C_1v80 we ran seeds 1 to 3 only, too few for a sigma. A seed draws the same
+normalized mismatch at every corner, so the contributions can be compared seed by seed. At tt
+the fold, tail and sink groups gave 0.79 to 0.89 of their ss contribution wherever it
+exceeded 0.4 mV, the CMFB pair 1.00 to
+1.07 and the sense resistors 0.92 to 0.94. The pair's share therefore grows at tt. The groups
+closed on the full error within 0.008 mV, and the folded figures matched `doc/mc/static_mc.csv`
+within 0.001 mV.
+
+| Seed | Error at code 0 | Fold | Tail | Sinks | Pair | Sense | Other |
+|---|---|---|---|---|---|---|---|
+| 1 | -2.24 mV | -1.63 | +2.92 | +0.45 | -4.97 | +0.11 | -0.16 |
+| 2 | +6.92 mV | -2.49 | +0.42 | +3.30 | +4.05 | +0.29 | +0.30 |
+| 3 | -0.31 mV | +0.06 | -1.42 | +1.29 | -0.73 | -1.30 | +0.77 |
+
+The contributions are in mV at the output, and the nominal error at tt is +1.03 mV.
+
+The runs are scratch operating points built by `python3 -m leed.cm_spread deck` from the run.sp
+of `signoff sim signoff/leed.toml static --corner CORNER --samples 2`, and the figures come
+from `python3 -m leed.cm_spread report`.
+
 ## Start-up latch
 
 This section describes the design before the CMFB rework above, with its 7:1 mirror and a
