@@ -27,24 +27,29 @@ Xinp foldp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=
 Xinn foldn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * FOLDED CASCODE
-* Each fold source is seven units, and the CMFB diode is seven more, so the mirror is one to
-* one. Units of W/L 14/1.4 hold a unit's current spread near 1.5 %, because every microamp of
-* fold error needs about 5 mV of CMFB input to null. Regular Vt keeps the diode's |Vgs|
-* above the fold sources' Vds at ff and 125 C, so the diode's cascode stays saturated.
-Xfp_1 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfp_2 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfp_3 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfp_4 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfp_5 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfp_6 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfp_7 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfn_1 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfn_2 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfn_3 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfn_4 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfn_5 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfn_6 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfn_7 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Each fold source is seven units and the CMFB diode seven more, so the mirror is one to one
+* at DC. Only three units a side sit on vcmfb. The other four take their gate through Rslow,
+* which holds them still above about 0.4 MHz, so the common-mode loop sees 3/7 of the mirror
+* at its crossover and the whole mirror at DC. The CMFB pair can then be nearly undegenerated,
+* so a microamp of fold error needs only about 2.6 mV of CMFB input at ss.
+* Regular Vt keeps the diode's |Vgs| above the fold sources' Vds at ff and 125 C, so the
+* diode's cascode stays saturated.
+Xfp_1 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
+Xfp_2 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
+Xfp_3 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
+Xfp_4 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
+Xfp_5 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
+Xfp_6 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
+Xfp_7 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
+Xfn_1 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
+Xfn_2 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
+Xfn_3 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
+Xfn_4 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
+Xfn_5 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
+Xfn_6 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
+Xfn_7 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
+* One resistor for both sides, so its noise reaches the outputs as common mode only.
+XRslow vcmfb vslow VSS sky130_fd_pr__res_high_po w=0.35 l=500  ; 0.5 MOhm on 0.86 pF of gate, slow pole near 0.37 MHz
 Xcp x1p vbpc foldp VDDA sky130_fd_pr__pfet_01v8_lvt w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 Xcn x1n vbpc foldn VDDA sky130_fd_pr__pfet_01v8_lvt w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 Xscp x1p vbnc sp VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
@@ -64,14 +69,14 @@ XRzp zp OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3
 XRzn zn OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3
 
 * CMFB ERROR AMPLIFIER
-* Tails of one sink each, so the diode side carries a full fold current. Rdeg of about
-* 2.9 kOhm sets the common-mode crossover near 35 MHz at ff and 125 C. The pair is kept
-* small, because its gate loads the sense network and adds a pole at CMS.
+* Tails of one sink each, so the diode side carries a full fold current. The pair's own Vt
+* mismatch goes straight to the output common mode, so the pair is sized for its area and
+* not for its gate load on CMS, which the lower crossover tolerates.
 Xcmta cmsa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=2 ad=32.48 as=32.48 pd=224.6 ps=224.6
 Xcmtb cmsb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=2 ad=32.48 as=32.48 pd=224.6 ps=224.6
-XRdeg cmsa cmsb VSS sky130_fd_pr__res_high_po w=0.69 l=6
-Xcma cmd VCM cmsa VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xcmb vcmfb CMS cmsb VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRdeg cmsa cmsb VSS sky130_fd_pr__res_high_po w=1.41 l=0.5  ; about 0.4 kOhm, so the pair gm alone sets the conversion
+Xcma cmd VCM cmsa VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 1.6 mV of Vt sigma across the pair
+Xcmb vcmfb CMS cmsb VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 1.6 mV of Vt sigma across the pair
 * dummy diode at half width, the current density of the diode side
 Xpda_1 cmra cmd VDDA VDDA sky130_fd_pr__pfet_01v8 w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 Xpda_2 cmra cmd VDDA VDDA sky130_fd_pr__pfet_01v8 w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58

@@ -7,8 +7,10 @@ pfet_01v8_lvt current-source load, compensated by a 0.65 pF MIM Miller capacitor
 res_high_po nulling resistor. All currents are mirrored from IBO (10 uA from leed_bias).
 
 The output common mode is sensed by two res_high_po resistors with 8x8 um MIM feed-forward
-capacitors (leed_ota_sense) and compared with VCM by a lightly degenerated nfet pair. Its diode
-sets the fold sources through a one-to-one mirror, seven units of W=14 L=1.4 on each side. A
+capacitors (leed_ota_sense) and compared with VCM by a nearly undegenerated nfet pair. Its diode
+sets the fold sources through a one-to-one mirror, seven units of W=14 L=1.4 on each side. Three
+units a side take their gate from the diode directly and four through a shared resistor, so the
+common-mode loop sees the whole mirror at DC and three sevenths of it at its crossover. A
 half-size replica of the input pair and its tail draws half of the diode's current, so the fold
 sources follow the input pair's current.
 
@@ -32,9 +34,9 @@ summing nodes at the output common mode.
 - The sink cascode gate vbnc sits one sink-cascode Vgs above cmrep, a copy of the CMFB tail
   node made by an lvt follower on VCM, so the sinks and the CMFB tails mirror vbn at the same
   Vds at every corner (see "Output common mode across corners").
-- The CMFB tails are one sink each (W=112 L=2, 66 uA), the pair is W=12 L=0.5 and Rdeg
-  (res_high_po W=0.69 L=6) is about 2.9 kOhm. The common-mode crossover is 28 MHz at ss and
-  36 MHz at ff. The VCM side's diode is seven units at half width, the current density of the
+- The CMFB tails are one sink each (W=112 L=2, 66 uA), the pair is W=24 L=1 and Rdeg
+  (res_high_po W=1.41 L=0.5) is about 0.4 kOhm. The common-mode crossover is 18 MHz at ss and
+  22 MHz at tt and ff (see "Common-mode spread mend"). The VCM side's diode is seven units at half width, the current density of the
   diode side, so both halves of the pair run at the same Vds.
 - The replica pair is W=17, a little wider than half the main pair, because its drains sit
   at vcmfb and at ss it has only 0.13 V across it.
@@ -387,6 +389,120 @@ and 2 read 12.8 and 12.7 mV. The new devices come before most of the core in the
 probably draws different mismatch after the mend, and only the statistics compare. `make mc`
 was not run.
 
+## Common-mode spread mend
+
+Under mismatch the CMFB pair settles where it supplies the current error Ir at the diode, and
+its input offset is Ir (Rdeg (1 + eta) + 2/gm). Before this change that came to 6.4 mV per uA
+at ss (2.15 kOhm of 2/gm and 4.3 kOhm of degeneration), and the fold sources against the
+diode units gave most of Ir. A larger Gm alone would have raised the common-mode crossover,
+because the crossover follows the product of Gm and the mirror ratio.
+
+Each fold source is now split. Three units a side keep their gate on vcmfb, and four take it
+from vslow, which reaches vcmfb through one res_high_po of W=0.35 L=500 (about 0.5 MOhm) shared
+by both sides. The slow gates hold 0.86 pF, which puts a pole near 0.37 MHz and a zero 7/3
+higher, both far below the crossover. At DC the mirror is still one to one, and above the
+doublet the loop sees three sevenths of it. Rdeg fell to about 0.4 kOhm (W=1.41 L=0.5), so the
+conversion is now about 2.6 mV per uA at ss and 3.1 mV per uA at ff (scratch operating points, gm of
+the pair 0.95 and 0.73 mS). The crossover fell from 29 to 18 MHz at ss, from 33 to 22 MHz at
+tt and from 36 to 22 MHz at ff. vcmfb now carries the gates of 13 units instead of 21, which
+moves its pole up.
+
+The pair's own Vt mismatch reaches the output unchanged. The model gives 5.5 mV um for the
+lvt nfet, 3.2 mV of sigma across the W=12 L=0.5 pair, so the pair is now W=24 L=1 (1.6 mV).
+Its larger gate costs little phase at the lower crossover. The sense resistors went from
+W=0.35 L=108 to W=0.69 L=229 at the same 108 kOhm, which halves their ratio error in the model.
+The part of the error that changes with code (code 255 less code 0) had a sigma of 1.5 mV
+before (seeds 1 to 10) and 1.6 mV after (seeds 1 to 30), so the sense resistors are not its
+main source. Larger fold and diode units (W=18 L=1.8) were tried and dropped, because the
+pair and the lower conversion already met the goal and the units cost differential phase
+margin.
+
+vslow carries no current. With EN low the diode pulls vcmfb to VDDA once vbn is clamped, and
+vslow follows through Rslow with a time constant of about 0.4 us, so it needs no clamp of its
+own. Power is unchanged.
+
+### Attempts
+
+Unless a row says otherwise, the statistics are out_cm_err_mv at ss_m40C_1v70 over seeds 1 to
+10 from scratch operating points of the static deck's circuit at codes 0, 128 and 255. They
+reproduced the static testbench seed for seed on the unchanged and on the chosen design. The
+margins are from `loop` at ff_125C_1v90 and from the crossings' `loop` at
+ss_m40C_1v70_rc_low and ss_125C_1v90_rc_low, all schematic and without mismatch. Designs that
+differ only in the split or in capacitors draw the same mismatch and share their statistics.
+Noise was run on the chosen design alone, and the first row repeats it from "Common-mode mend".
+
+| Design | Mean | Sigma | Mean + 3 sigma | cm_pm_deg ff (crossover) | cm_pm_deg crossings | pm_deg ff | vn_uv ss, tt, ff |
+|---|---|---|---|---|---|---|---|
+| before (static testbench) | 6.71 mV | 3.66 mV | 17.70 mV | 53.8 deg (36.0 MHz) | 54.1, 53.0 deg | 64.4 deg | 200.9, 196.8, 197.7 |
+| units W=18 L=1.8, 2 fast and 5 slow, Rslow L=300, Rdeg 0.4 kOhm | 5.28 mV | 2.97 mV | 14.19 mV | 63.1 deg (16.0 MHz) | not run | 63.6 deg | not run |
+| as above, 3 fast and 4 slow | as above | | | 54.8 deg (26.5 MHz) | not run | 63.6 deg | not run |
+| 2 fast, pair W=24 L=0.5 | not run | | | 59.4 deg (19.5 MHz) | not run | 63.6 deg | not run |
+| 2 fast, pair W=24 L=1, sense W=0.69 | as below | | | 55.2 deg (14.0 MHz) | not run | 63.6 deg | not run |
+| as above, 11x11 um sense capacitors | 2.50 mV | 1.27 mV | 6.31 mV | 61.6 deg (14.5 MHz) | not run | 62.9 deg | not run |
+| as above, 8x8 um sense capacitors, units back to W=14 L=1.4, Rslow L=500 | 2.59 mV | 1.46 mV | 6.98 mV | 60.9 deg (13.9 MHz) | not run | 64.4 deg | not run |
+| chosen: as above, 3 fast and 4 slow (static testbench) | 2.59 mV | 1.46 mV | 6.98 mV | 60.4 deg (22.4 MHz) | 55.6, 58.7 deg | 64.4 deg | 200.9, 196.8, 197.7 |
+| as above, 4 fast and 3 slow | as above | | | 55.2 deg (30.7 MHz) | not run | 64.4 deg | not run |
+
+The attempts that were not taken, with their causes:
+
+- W=18 L=1.8 units with the W=12 L=0.5 pair: the pair's Vt left mean + 3 sigma at 14.2 mV.
+  The larger fold units also cost 0.8 deg of differential phase margin at ff.
+- 11x11 um sense capacitors: 6 deg more common-mode phase margin at ff, but 0.7 deg less
+  differential phase margin.
+- Two fast units a side: the common-mode crossover fell to 13.9 MHz at ff, and three units
+  bring it back to 22.4 MHz for 0.5 deg of margin.
+- Four fast units a side: 30.7 MHz but 55.2 deg at ff, 5 deg below three units.
+
+### Results
+
+Seeds 1 to 30 of the chosen design at ss gave a mean of 3.08 mV, a sigma of 1.82 mV and a mean
++ 3 sigma of 8.55 mV (seeds 11 to 30 from the scratch operating points). At tt, seeds 1 to 10
+gave 2.35 mV, 1.20 mV and 5.95 mV against 6.65 mV, 3.71 mV and 17.80 mV before, both from the
+scratch operating points.
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| out_cm_err_mv, no mismatch | ss | 3.07 | 0.00 |
+| out_cm_err_mv, no mismatch | tt | 1.03 | 0.50 |
+| out_cm_err_mv, no mismatch | ff | 0.54 | 1.06 |
+| pm_deg | ss | 80.6 | 80.6 |
+| pm_deg | tt | 72.7 | 72.7 |
+| pm_deg | ff | 64.4 | 64.4 |
+| cm_pm_deg | ss | 67.3 | 64.5 |
+| cm_pm_deg | tt | 61.6 | 64.0 |
+| cm_pm_deg | ff | 53.8 | 60.4 |
+| cm_pm_deg | ss_m40C_1v70_rc_low | 54.1 | 55.6 |
+| cm_pm_deg | ss_125C_1v90_rc_low | 53.0 | 58.7 |
+| pm_deg | ss_m40C_1v70_rc_low | 66.3 | 66.2 |
+| pm_deg | ss_125C_1v90_rc_low | 62.7 | 62.7 |
+| vn_uv | ss, tt, ff | 200.9, 196.8, 197.7 | 200.9, 196.8, 197.7 |
+| settle_ns (tran) | ss | not run | 64.3 |
+| settle_ns (tran) | ff | not run | 33.2 |
+| err_lsb (tran) | ss, ff | not run | 0.128, 0.118 |
+| vcm_err_mv, late_vcm_err_mv (powerup) | ss | 3.07 | 0.03, 0.03 |
+| fs_settle_us, fs_settle_late_us (powerup) | ss | not run | 6.13, 5.72 |
+
+The common-mode phase margin at ss falls by 2.8 deg. By estimate the doublet takes about
+1.6 deg of it at the 18 MHz crossover.
+The lowest common-mode phase margin over these corners rises from 53.0 to 55.6 deg.
+
+The runs, from the project's root, all schematic with the drawn leed_array as Magic extracts
+it:
+
+- `signoff sim signoff/leed.toml static --corner ss_m40C_1v70 --samples 10 -j 2`
+- `signoff sim signoff/leed.toml static --corner ss_m40C_1v70,tt_27C_1v80,ff_125C_1v90
+  --samples 0 -j 2`
+- `signoff sim signoff/leed.toml loop --corner ss_m40C_1v70,tt_27C_1v80,ff_125C_1v90
+  --samples 0`, and `noise` likewise
+- `signoff sim signoff/crossings/leed_crossings.toml loop --corner
+  ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low --samples 0`
+- `signoff sim signoff/leed.toml tran --corner ss_m40C_1v70 --samples 0`, the same at
+  ff_125C_1v90, and `powerup` at ss_m40C_1v70
+
+The figures before are the same runs on the unchanged design, except the static rows without
+mismatch, the noise and the powerup row, which are from "Common-mode mend" above. `make mc`, `powerdown`,
+tran at tt and powerup at tt and ff were not run.
+
 ## Common-mode phase margin at ff
 
 The ff common-mode phase margin was 38.7 deg, below the specification's 45 deg. It was
@@ -413,6 +529,7 @@ shares were not separated.
 
 ## Open points
 
-- The mend removes the fixed offset at ss and ff but not the spread under mismatch, which
-  the rework above traced to the matching of the fold sources against the CMFB diode. The statistics
-  over 100 seeds of the current design are in `doc/mc/summary.md`.
+- `doc/mc/summary.md` predates the common-mode spread mend, and `make mc` has not been run on
+  it.
+- The part of the output common-mode error that changes with code has a sigma of about 1.6 mV
+  between codes 0 and 255, and its source has not been traced.
