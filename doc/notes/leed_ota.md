@@ -456,9 +456,11 @@ The attempts that were not taken, with their causes:
 ### Results
 
 Seeds 1 to 30 of the chosen design at ss gave a mean of 3.08 mV, a sigma of 1.82 mV and a mean
-+ 3 sigma of 8.55 mV (seeds 11 to 30 from the scratch operating points). At tt, seeds 1 to 10
-gave 2.35 mV, 1.20 mV and 5.95 mV against 6.65 mV, 3.71 mV and 17.80 mV before, both from the
-scratch operating points.
++ 3 sigma of 8.55 mV (seeds 11 to 30 from the scratch operating points). At tt the static
+testbench gave 2.35 mV, 1.20 mV and 5.95 mV over seeds 1 to 10 (worst 4.91 mV), against
+6.65 mV, 3.71 mV and 17.80 mV before from the scratch operating points. Seeds 1 to 30 at tt
+gave 2.90 mV, 1.74 mV and 8.11 mV. Linearity under mismatch did not move (inl_lsb at most
+0.397 at ss and 0.337 at tt over the same seeds).
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
@@ -489,7 +491,8 @@ The lowest common-mode phase margin over these corners rises from 53.0 to 55.6 d
 The runs, from the project's root, all schematic with the drawn leed_array as Magic extracts
 it:
 
-- `signoff sim signoff/leed.toml static --corner ss_m40C_1v70 --samples 10 -j 2`
+- `signoff sim signoff/leed.toml static --corner ss_m40C_1v70 --samples 10 -j 2`, and the
+  same at tt_27C_1v80 on the chosen design
 - `signoff sim signoff/leed.toml static --corner ss_m40C_1v70,tt_27C_1v80,ff_125C_1v90
   --samples 0 -j 2`
 - `signoff sim signoff/leed.toml loop --corner ss_m40C_1v70,tt_27C_1v80,ff_125C_1v90
