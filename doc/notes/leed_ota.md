@@ -459,8 +459,8 @@ Seeds 1 to 30 of the chosen design at ss gave a mean of 3.08 mV, a sigma of 1.82
 + 3 sigma of 8.55 mV (seeds 11 to 30 from the scratch operating points). At tt the static
 testbench gave 2.35 mV, 1.20 mV and 5.95 mV over seeds 1 to 10 (worst 4.91 mV), against
 6.65 mV, 3.71 mV and 17.80 mV before from the scratch operating points. Seeds 1 to 30 at tt
-gave 2.90 mV, 1.74 mV and 8.11 mV. Linearity under mismatch did not move (inl_lsb at most
-0.397 at ss and 0.337 at tt over the same seeds).
+gave 2.90 mV, 1.74 mV and 8.11 mV. Linearity under mismatch at ss did not move (worst
+inl_lsb 0.396 before and 0.397 after over seeds 1 to 10), and at tt the worst was 0.337.
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
