@@ -38,9 +38,10 @@ pytest: build/layout/leed_array.gds
 tourcheck: build/layout/leed_array.gds
 	$(PYTHON) -m leed.tour_check build/layout/leed_array.gds
 
-# Each deck that holds the logic's cells takes about 3.5 GB, and nine of them run at the three
-# corners, so signoff runs at most five simulations at once to stay inside 24 GB.
-SIGNOFF_JOBS ?= 5
+# Each deck that holds the logic's cells takes about 3.5 GB, and twelve of them run at the three
+# corners, so signoff runs at most five simulations at once to stay inside 24 GB, and no more
+# than there are cores, so that no deck runs into its time-out on a small machine.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 5 ]; then echo $$n; else echo 5; fi)
 
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done

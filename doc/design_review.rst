@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the specification only. Ea
 below gives the failing case that the review worked through, its severity, what we did about
 it and the test or run that covers it now. Runs named ``signoff run`` are the whole sign-off
 in CI (``make test``), which runs every bench at the three corners with the extracted array and
-the other blocks on the schematic. Figures quoted here come from the CI run of commit b6f1e84
+the other blocks on the schematic. Figures quoted here come from the CI run of commit 0d3eed8
 unless another run is named beside them.
 
 .. list-table::
@@ -25,16 +25,16 @@ unless another run is named beside them.
      - Cf is 0.45 pF and the margin is measured on the closed TIA, with the array, sinks and
        2 pF loads, by double injection at the OTA outputs.
      - Rows ``phase_margin`` and ``settling`` at every corner in ``signoff run`` (loop and tran
-       benches). The margin is 71.7° at tt, 78.9° at ss and 63.8° at ff, and a full-scale step
-       settles in 47.9, 64.0 and 33.2 ns.
+       benches). The margin is 72.7° at tt, 80.6° at ss and 64.4° at ff, and a full-scale step
+       settles in 47.9, 64.3 and 33.2 ns.
    * - 2
      - At ss with Rf high, TRIM 31 needs each output near 1.6 V on a 1.7 V supply, so a range
        taken from codes 0 and 255 reads the clipping stage, not the trim.
      - high
      - The trim range is taken from the gain between codes 64 and 191, scaled to 255 codes.
        Every bench but trim runs at TRIM 16.
-     - Rows ``trim_down`` and ``trim_up`` in ``signoff run`` (trim bench): −22.1 % and +20.8 % at
-       tt and ss, −22.3 % and +21.1 % at ff.
+     - Rows ``trim_down`` and ``trim_up`` in ``signoff run`` (trim bench): −23.1 % and +21.7 % at
+       tt, −23.2 % and +21.8 % at ss, −23.3 % and +22.1 % at ff.
    * - 3
      - At ss, −40 °C the long pfet_01v8 has |Vt| above 1 V, so VBP and the cell cascode gate
        fall towards ground and the nfet leg that sinks IBP enters triode.
@@ -42,7 +42,7 @@ unless another run is named beside them.
      - Unit devices of W/L 1.4/7 with a pfet_01v8_lvt cascode and a triode-referenced VCASP
        stack. VBP and VCASP are measured at TRIM 31, where the currents are largest.
      - Own rows ``bias_vbp`` (VBP ≥ 0.35 V) and ``bias_cascode_gate`` (VCASP ≥ 0.25 V) in
-       ``signoff run`` (static bench). With two seeds they are at least 0.429 V and 0.489 V,
+       ``signoff run`` (static bench). With two seeds they are at least 0.430 V and 0.489 V,
        both at ss.
    * - 4
      - A binary bank about code 16 gives 16 steps down and 15 up, so ±22 % in steps of 1.6 %
@@ -51,7 +51,7 @@ unless another run is named beside them.
      - Steps of 1/7 µA on an 8 µA fixed part (about 1.4 % of the code-16 current), now 1.04/7 µA
        steps about 1.47 % apart after finding 18.
      - Rows ``full_scale_trimmed``, ``trim_down`` and ``trim_up`` in ``signoff run``. The
-       residual is −0.55 % at tt, −0.63 % at ss and +0.51 % at ff, and the range −23.1 to
+       residual is −0.54 % at tt, −0.62 % at ss and +0.51 % at ff, and the range −23.1 to
        +21.7 % at tt.
    * - 5
      - At res low and −40 °C the untrimmed full scale falls to 1.69 V, under the floor of
@@ -59,7 +59,7 @@ unless another run is named beside them.
      - medium
      - Code 16 sits above 2.04 V, +4.0 % at tt since the recentring of finding 18.
      - Row ``start_up_full_scale`` at the three corners in ``signoff run`` (2.021 to
-       2.295 V). The crossing of res low with −40 °C gives 1.740 V in ``make crossings``
+       2.294 V). The crossing of res low with −40 °C gives 1.740 V in ``make crossings``
        (``doc/notes/crossings.md``, run R5).
    * - 6
      - A model built from cell currents alone misses the OTA gain falling over the swing, which
@@ -70,7 +70,7 @@ unless another run is named beside them.
        from a second run with the summing nodes held (``doc/notes/model.md``).
      - Row ``model_agreement`` at tt with two seeds in ``signoff run`` (model bench). The model
        and the static deck on the same netlist differ by at most 0.024 LSB at any code with
-       either seed. The TIA's transfer alone bows INL by only 0.0004 LSB at tt and 0.001 LSB at ss,
+       either seed. The TIA's transfer alone bows INL by only 0.0003 LSB at tt and 0.0004 LSB at ss,
        far less than the review's 0.13 to 0.17 LSB.
    * - 7
      - Kind models has no DRC or LVS, so the drawn array and its layout fault need a
@@ -79,7 +79,7 @@ unless another run is named beside them.
      - ``signoff/leed_array.toml`` (kind analog) holds the drawn array with the locked row
        ``array_dnl`` and the faults ``array_pitch`` and ``array_swapped_cells``.
      - drc, lvs, pex, row ``array_dnl`` and both faults in ``signoff run
-       signoff/leed_array.toml``. The extracted array gives |DNL| of 0.076 to 0.196 LSB over the
+       signoff/leed_array.toml``. The extracted array gives |DNL| of 0.085 to 0.127 LSB over the
        corners and both seeds.
    * - 8
      - An exact 1 MHz tone at 10 MS/s repeats every 10 samples, so the SFDR row would measure
@@ -109,7 +109,7 @@ unless another run is named beside them.
      - low
      - The static bench prints the unit and cascode drain-source voltages at full scale.
      - Figures ``unit_vds_v`` and ``cascode_vds_v`` of the static bench at every corner in
-       ``signoff run``. At tt with seed 1 the unit has 0.392 V.
+       ``signoff run``. At tt with seed 1 the unit has 0.391 V.
    * - 12
      - A layout script that placed unary cell k at raster position k would pass DRC, LVS and
        every static row, because LVS compares connections and mismatch does not depend on
@@ -129,7 +129,7 @@ unless another run is named beside them.
        diode, so the fold sources follow the pair's current and fall to the sinks' current when
        the pair is off (``doc/notes/leed_ota.md``).
      - Own row ``start_up_late`` and row ``start_up`` at every corner in ``signoff run``
-       (powerup bench): 0.3, 6.3 and 5.5 mV at tt, ss and ff.
+       (powerup bench): 0.50, 0.03 and 1.06 mV at tt, ss and ff.
    * - 14
      - With the two mismatch seeds the output common mode sat up to 40 mV from VCM (0.866 V at
        tt, 0.926 V at ss), so a trimmed output at 0.39 or 1.41 V came that much nearer its rail.
@@ -138,22 +138,24 @@ unless another run is named beside them.
        CMFB needs dI / (Gm k) of input to null it. The mirror is now one to one with seven
        larger units on each side (``doc/notes/leed_ota.md``). The topology is unchanged (the
        same pair, diode, replica and sense network with new sizes), so the plan was not
-       reviewed again.
+       reviewed again. The spread mend later split each fold source into three units on the
+       diode and four behind a shared resistor, so the CMFB pair could lose most of its
+       degeneration, and made the pair W=24 L=1. The plan was not reviewed again for it either.
      - Own row ``output_common_mode`` (codes 0, 128 and 255, both seeds, every corner, at most
-       20 mV) in ``signoff run``, and ``make mc`` over 100 seeds at tt and ss.
+       20 mV) in ``signoff run``: at most 5.8 mV. ``make mc`` over 100 seeds at tt and ss.
    * - 15
      - The CMFB fix raises the common-mode loop gain or loads the sense node, and the
        common-mode phase margin at ff had only 3° to spare.
      - medium
      - Rdeg and the pair were sized for the same crossover, and the sense capacitors grew to
-       8x8 µm. The margin at ff went from 48.0° to 50.3°.
+       8x8 µm. The margin at ff went from 48.0° to 50.3°, to 53.8° with the common-mode mend, and to 60.4° with the common-mode spread mend.
      - Row ``cm_phase_margin`` at every corner in ``signoff run`` (loop bench), and the
        crossings in ``doc/notes/crossings.md``.
    * - 16
      - The VBP settling time after IREF arrives was quoted from a scratch run that was not kept.
      - low
      - The powerup bench prints ``vbp_settle_us`` from its late-reference run.
-     - Figure ``powerup.vbp_settle_us`` at every corner in ``signoff run``: 4.59, 4.71 and 4.41 µs at tt, ss and ff.
+     - Figure ``powerup.vbp_settle_us`` at every corner in ``signoff run``: 4.60, 4.71 and 4.42 µs at tt, ss and ff.
    * - 17
      - A part trimmed at 27 °C drifts by +9.7 % at 125 °C and −3.2 % at −40 °C with the
        bench's ideal IREF, mostly from the body tempco of res_high_po in Rf.
@@ -193,8 +195,7 @@ unless another run is named beside them.
        line, so a full-scale step kicked VCASP by 54 mV and the DAC settled in 161 ns at ss.
      - high
      - A met2 shield on VDDA over each position's bottom rail (``doc/notes/leed_array_layout.md``).
-     - Row ``settling`` at every corner in ``signoff run`` on the extracted array. 64.0 ns at ss
-       (``signoff sim signoff/leed.toml tran --corner ss_m40C_1v70``).
+     - Row ``settling`` at every corner in ``signoff run`` on the extracted array. 64.3 ns at ss.
 
 Review of the whole-macro plan
 ------------------------------
@@ -221,9 +222,11 @@ they are marked W12 to W15 here.
        reference gate is clamped too (``doc/notes/power_down.md``). The idle current is
        counted into VDDA, VDDD and IREF together with IREF fed by a pfet mirror, and the
        wake-up starts from the pin at that mirror's compliance.
-     - Row ``power_down_current`` at tt, ``power_down_current_corners`` printed at every
-       corner, and the fault ``iref_switch`` (the resistor tied to the pin, ahead of the
-       switch) in ``signoff run`` (powerdown bench).
+     - Row ``power_down_current`` at tt (0.0759 µA), ``power_down_current_corners``
+       printed at every corner, and the fault ``iref_switch`` (the resistor tied to the pin,
+       ahead of the switch) in ``signoff run`` (powerdown bench). Rows ``wake_up`` and
+       ``wake_up_common_mode`` at every corner (wakeup bench), which starts from the pin at its
+       source's compliance: 6.99 µs at worst, at ss and TRIM 0.
    * - W13
      - LVS of the whole macro with the logic from the Yosys netlist. The stock flow adds clock
        and hold buffers, ties, taps and decaps, so the drawn logic could never match.

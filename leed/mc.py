@@ -182,12 +182,12 @@ def write_summary(path, table, bounds, count, netlist, command, extracted, schem
              f"Blocks: {drawn}; {', '.join(schematic) or 'none'} on the schematic. signoff's values file "
              f"labels these runs '{netlist}'. {count} fixed seeds a corner. Each figure is the largest magnitude over the codes that the bench reads "
              "for one seed, and a seed fails where it lies above the limit.", "",
-             "| Corner | Figure | Limit | Worst | Mean | Sigma | Failing seeds |",
-             "|---|---|---|---|---|---|---|"]
+             "| Corner | Figure | Limit | Worst | Mean + 3 sigma | Mean | Sigma | Failing seeds |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner, figures in table.items():
         for figure, (worst, mean, sigma, failing) in figures.items():
-            lines.append(f"| {corner} | {figure} | {bounds[figure]:g} {units[figure]} | {worst:.4g} | {mean:.4g} | "
-                         f"{sigma:.3g} | {len(failing)} of {count} |")
+            lines.append(f"| {corner} | {figure} | {bounds[figure]:g} {units[figure]} | {worst:.4g} | "
+                         f"{mean + 3 * sigma:.4g} | {mean:.4g} | {sigma:.3g} | {len(failing)} of {count} |")
     lines += ["", "## Misses", ""]
     misses = [(corner, figure, seed) for corner, figures in table.items()
               for figure, (_, _, _, failing) in figures.items() for seed in failing]
@@ -229,7 +229,8 @@ def main(argv=None):
         return 1
     for corner, figures in table.items():
         for figure, (worst, mean, sigma, failing) in figures.items():
-            print(f"{corner} {figure}: worst {worst:.4g}, mean {mean:.4g}, sigma {sigma:.3g}, {len(failing)} failing")
+            print(f"{corner} {figure}: worst {worst:.4g}, mean + 3 sigma {mean + 3 * sigma:.4g}, mean {mean:.4g}, "
+                  f"sigma {sigma:.3g}, {len(failing)} failing")
     for corner, figure, seed in misses:
         print(f"miss: {corner} seed {seed} {figure}")
     return 0

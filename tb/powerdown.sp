@@ -11,8 +11,6 @@ LEED power-down: EN falls while codes run, then the idle current with CLK stoppe
 
 * No KLU: while EN is low it takes about 37 Newton iterations a time point against 4 with the
 * default solver and holds the step near 1 ns, so the run at ss, -40 C never ended (doc/notes/benches.md).
-* zero=0 runs at TRIM 16, zero=1 at TRIM 0.
-.param zero=0
 
 * SUPPLIES
 vdda VDDA 0 {vdd}
@@ -32,9 +30,8 @@ cpin IREF 0 1p
 vvcm vcm_drive 0 0.9
 rvcm vcm_drive VCM 1k
 
-* TRIM 16 OR 0
-vtrim4 trim4_drive 0 {vddd*(1-zero)}
-rtrim4 trim4_drive TRIM4 1k
+* TRIM 16
+rtrim4 VDDD TRIM4 1k
 rtrim0 0 TRIM0 1k
 rtrim1 0 TRIM1 1k
 rtrim2 0 TRIM2 1k
@@ -69,9 +66,6 @@ cloadn OUTN 0 2p
 
 .control
 save v(outp) v(outn) v(iref) i(vdda) i(vddd) i(vmeas)
-foreach zero 0 1
-alterparam zero=$zero
-reset
 * A 100 ns print step lets the quiet stretch run on long time steps, because every time
 * point costs the logic cells. The clock and code edges still break the steps.
 tran 100n 2.5u
@@ -89,5 +83,4 @@ let idle_vdda_ua = -1e6*idle_vdda_ua
 let idle_vddd_ua = -1e6*idle_vddd_ua
 let idle_iref_ua = 1e6*idle_iref_ua
 print idle_ua idle_vdda_ua idle_vddd_ua idle_iref_ua iref_off_v off_out_v
-end
 .endc

@@ -109,6 +109,7 @@ def test_files_written(tmp_path, config):
     assert "- tt_27C_1v80 seed 2: inl_lsb above 1 LSB" in summary
     assert "- ss_m40C_1v70 seed 1: out_cm_err_mv above 20 mV" in summary
     assert "| ss_m40C_1v70 | dnl_lsb | 0.5 LSB | 0.625 |" in summary
+    assert "| tt_27C_1v80 | inl_lsb | 1 LSB | 1.25 | 2.228 | 0.6667 | 0.52 | 1 of 3 |" in summary
     assert "Blocks: leed_array as Magic extracts it (capacitance only); leed_bias, leed_sink on the schematic." in summary
     assert "labels these runs 'schematic'" in summary
 

@@ -41,52 +41,87 @@ voltage, and a 5-bit trim sets the full scale.
 
 ## Results
 
-The figures below come from the CI run of commit b6f1e84 on 2026-12-23, before EN, its power-down
-devices and the common-mode mend were added, and are not yet replaced by a run of this design. They come from `.ci/run`, which calls
-`make test` and so `signoff run` on both configurations, unless a row names another run. Every
+The figures below come from the CI run of commit 0d3eed8 on 2026-12-23 (`.ci/run`, which calls
+`make test` and so `signoff run` on both configurations), unless a row names another run. Every
 whole-DAC bench simulates the drawn leed_array as Magic extracts it (capacitance only), with the
 other blocks on the schematic and their estimated wire loads, and the logic as the kit's cells.
-Rows with mismatch give the range over the two fixed seeds. The whole run took 22.6 minutes on
-8 cores and ended SIGNOFF PASS for both `signoff/leed.toml` and `signoff/leed_array.toml`, with
-every planted fault caught. What is still open stands in `signoff/pending`, which signoff does not
-judge.
+Rows with mismatch give the range over the two fixed seeds. The run ended SIGNOFF PASS for both
+`signoff/leed.toml` and `signoff/leed_array.toml`, with every planted fault caught. It took
+75.7 minutes on 8 cores and 240 CPU minutes, with the 8 runs of `make mc` beside it for its
+last 20 minutes. The first run of this issue's design, on 89950ff with up to three other
+simulations beside it, took 53.7 minutes and 176 CPU minutes. Both miss the aim of 30 minutes
+(`ci_time` in `signoff/pending`). `make test` runs at most as many simulations at once as the
+machine has cores, so that no deck runs into its time-out on a 2-core machine, where the CPU
+minutes above come to about 90 to 120 minutes. What is still open stands in `signoff/pending`, which signoff does not judge.
 
 | Row | Limit | tt 27 °C 1.8 V | ss −40 °C 1.7 V | ff 125 °C 1.9 V |
 |---|---|---|---|---|
 | function, code error (LSB) | ≤ 1 | 0.123 | 0.127 | 0.118 |
-| settling of a full-scale step (ns) | ≤ 80 | 47.9 | 64.0 | 33.2 |
-| power (mW) | ≤ 4 at tt | 2.42 | | |
-| \|DNL\| (LSB), two seeds | ≤ 0.5 | 0.082 to 0.127 | 0.096 to 0.149 | 0.068 to 0.106 |
-| \|INL\| (LSB), two seeds | ≤ 1.0 | 0.370 to 0.482 | 0.434 to 0.566 | 0.308 to 0.402 |
-| full scale after trim (%) | ±1 | −0.55 | −0.63 | +0.51 |
+| settling of a full-scale step (ns) | ≤ 80 | 47.9 | 64.3 | 33.2 |
+| power (mW) | ≤ 4 at tt | 2.45 | | |
+| \|DNL\| (LSB), two seeds | ≤ 0.5 | 0.115 to 0.132 | 0.136 to 0.153 | 0.096 to 0.110 |
+| \|INL\| (LSB), two seeds | ≤ 1.0 | 0.278 to 0.324 | 0.325 to 0.379 | 0.233 to 0.270 |
+| full scale after trim (%) | ±1 | −0.54 | −0.62 | +0.51 |
 | trim range down (%) | ≤ −20 | −23.1 | −23.2 | −23.3 |
 | trim range up (%) | ≥ 20 | +21.7 | +21.8 | +22.1 |
-| full scale untrimmed (%) | printed | +4.0 | +12.4 | −1.0 |
+| full scale untrimmed (%) | printed | +4.0 | +12.5 | −1.0 |
 | full-scale drift from a 27 °C trim (%) | printed | −0.5 | −3.9 | +9.3 |
 | the same with a poly-referenced IREF (%) | printed | +0.7 | −0.5 | +2.5 |
-| phase margin (°) | ≥ 55 | 71.7 | 78.9 | 63.8 |
-| common-mode phase margin (°) | ≥ 45 | 58.8 | 63.8 | 51.5 |
-| start-up common-mode error (mV) | ≤ 20 | 0.3 | 6.3 | 5.5 |
-| start-up full scale (V) | 1.70 to 2.55 | 2.122 | 2.295 | 2.022 |
-| start-up with IREF and VCM late (mV), own row | ≤ 20 | 0.3 | 6.3 | 5.5 |
-| VBP settling after IREF arrives (µs) | printed | 4.59 | 4.71 | 4.41 |
-| output noise, 10 Hz to 5 MHz (µV rms), an estimate from .noise | ≤ 300 | 196.8 | 200.9 | 197.6 |
-| output common mode − VCM at codes 0, 128, 255 (mV), own row, two seeds | ≤ 20 | 4.3 to 6.2 | 12.7 to 12.8 | 1.6 to 3.6 |
-| VBP at TRIM 31 (V), own row, two seeds | ≥ 0.35 | 0.630 to 0.633 | 0.429 to 0.432 | 0.873 to 0.876 |
+| phase margin (°) | ≥ 55 | 72.7 | 80.6 | 64.4 |
+| common-mode phase margin (°) | ≥ 45 | 64.0 | 64.5 | 60.4 |
+| start-up common-mode error (mV) | ≤ 20 | 0.50 | 0.03 | 1.06 |
+| start-up full scale (V) | 1.70 to 2.55 | 2.121 | 2.294 | 2.021 |
+| start-up with IREF and VCM late (mV), own row | ≤ 20 | 0.50 | 0.03 | 1.06 |
+| full scale within 0.5 LSB after the supply ramp starts (µs) | printed | 5.93 | 6.13 | 5.64 |
+| full scale within 0.5 LSB after IREF arrives late (µs) | printed | 5.64 | 5.72 | 5.46 |
+| VBP within 2 mV after IREF arrives (µs) | printed | 4.60 | 4.71 | 4.42 |
+| output noise, 10 Hz to 5 MHz (µV rms), an estimate from .noise | ≤ 300 | 196.8 | 200.9 | 197.7 |
+| output common mode − VCM at codes 0, 128, 255 (mV), own row, two seeds | ≤ 20 | 1.8 to 4.9 | 1.3 to 5.8 | 2.3 to 4.1 |
+| VBP at TRIM 31 (V), own row, two seeds | ≥ 0.35 | 0.631 to 0.632 | 0.430 to 0.431 | 0.874 to 0.875 |
 | cascode gate at TRIM 31 (V), own row, two seeds | ≥ 0.25 | 0.720 to 0.730 | 0.489 to 0.499 | 0.962 to 0.971 |
-| \|DNL\| of the extracted array alone (LSB), two seeds | ≤ 0.5 | 0.091 to 0.167 | 0.106 to 0.196 | 0.076 to 0.139 |
-| model against transistor INL, per code (LSB), two seeds | ≤ 0.2 at tt | 0.023 to 0.024 | | |
-| model: SFDR of a 0.9985 MHz tone under gradients (dBc), stretch | ≥ 60 | 62.90 | 62.89 | 62.90 |
-| model: tour over raster worst \|INL\| under gradients, stretch | ≤ 0.25 | 0.302, missed | 0.302, missed | 0.303, missed |
-| model: output noise beside the transistor `.noise` (µV rms) | printed | 196.8, 196.8 | 200.9, 200.9 | 197.6, 197.6 |
+| idle current, EN low, into VDDA, VDDD and IREF (µA), own row | ≤ 1 at tt | 0.0759 | 0.052, printed | 20.8, printed |
+| wake-up from EN rising, TRIM 16 and 0 (µs), own row | ≤ 10 | 5.70, 6.82 | 5.81, 6.99 | 5.49, 6.54 |
+| output common mode after wake-up (mV), own row | ≤ 20 | 0.49 | 0.001 | 1.06 |
+| \|DNL\| of the extracted array alone (LSB), two seeds | ≤ 0.5 | 0.103 to 0.109 | 0.121 to 0.127 | 0.085 to 0.091 |
+| model against transistor INL, per code (LSB), two seeds | ≤ 0.2 at tt | 0.024, 0.024 | | |
+| model: SFDR of a 0.9985 MHz tone under gradients (dBc), stretch | ≥ 60 | 62.90 | 62.90 | 62.90 |
+| model: tour over raster worst \|INL\| under gradients, stretch | ≤ 0.25 | 0.303, missed | 0.303, missed | 0.303, missed |
+| model: output noise beside the transistor `.noise` (µV rms) | printed | 196.8, 196.8 | 200.9, 200.9 | 197.7, 197.7 |
 | logic testbench mismatches, unknown outputs after reset (RTL) | 0, 0 | 0, 0 | | |
-| logic setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 76.5, 0.31 | | |
+| logic setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 76.3, 0.31 | | |
 | logic detailed-route violations | 0 | 0 | | |
 
-Commit b6f1e84 widened the trim step and changed the bias devices, which moves ngspice's
-mismatch draws, so each seed is now another part than in the earlier runs. With the same
-array, the worst |INL| of the two seeds rose from 0.256 to 0.566 LSB, and the model still
-tracks each seed to within 0.024 LSB.
+The idle current at ff was traced, on the design before the common-mode spread mend, to the
+off-state leakage of the OTA's lvt output loads with their gates at VDDA, about 10 µA each at
+125 °C (`doc/notes/crossings.md`). Only the typical corner budgets it. The idle current at tt fell
+from 0.122 µA in the first CI run of this design's power-down (89950ff) to 0.076 µA with the
+spread mend, which was not traced.
+
+### What the power-down devices and the common-mode mends cost
+
+The last run before EN was added is the CI run of b6f1e84. Since then the IREF switch, the
+clamps on every bias node and the output pull-downs went in, together with the two common-mode
+mends of `doc/notes/leed_ota.md` (the balance of the CMFB mirrors and the spread under
+mismatch). Each row below was run once with all of them in, so their shares are not separated.
+No margin of the specification was given away:
+
+| Row | b6f1e84, tt / ss / ff | 0d3eed8, tt / ss / ff | Cause of the change |
+|---|---|---|---|
+| settling (ns) | 47.9 / 64.0 / 33.2 | 47.9 / 64.3 / 33.2 | the pull-downs (about 2 fF beside 2 pF) and the mends, not separated |
+| full scale after trim (%) | −0.55 / −0.63 / +0.51 | −0.54 / −0.62 / +0.51 | the IREF switch in the reference path, the only change there |
+| power at tt (mW) | 2.42 | 2.45 | the follower of the first mend (11 µA, 20 µW); the rest not traced |
+| phase margin (°) | 71.7 / 78.9 / 63.8 | 72.7 / 80.6 / 64.4 | the first mend and the pull-downs, not separated |
+| common-mode phase margin (°) | 58.8 / 63.8 / 51.5 | 64.0 / 64.5 / 60.4 | both mends; the second lowered ss by 2.8° against the first alone |
+| noise (µV rms) | 196.8 / 200.9 / 197.6 | 196.8 / 200.9 / 197.7 | none |
+| start-up common-mode error (mV) | 0.3 / 6.3 / 5.5 | 0.50 / 0.03 / 1.06 | the mends |
+| start-up full scale (V) | 2.122 / 2.295 / 2.022 | 2.121 / 2.294 / 2.021 | the IREF switch, as for the trimmed full scale |
+
+Settling at ss gave up 0.3 ns of its 16 ns of margin, and the trimmed full scale moved by a
+hundredth of a percent. The common-mode phase margin at ss fell from 67.3° with the first mend
+to 64.5° with the second, of which an estimate in its note gives about 1.6° to the doublet of
+the slow fold units, while the lowest margin over the corners rose from 53.8° to 60.4°. The power-down devices take mismatch
+draws of their own, so the two seeds are other parts than in b6f1e84, and the rows with seeds
+are not compared here.
 
 The model rows come from `leed/model.py` fed by block runs of the same netlist at each corner
 (`doc/notes/model.md`), and the noise figures of the model and of `.noise` are both estimates.
@@ -96,15 +131,18 @@ The datasheet is `doc/datasheet.md`. The benches that make each figure are in
 `doc/notes/benches.md`. The array row is `signoff/leed_array.toml`, whose drawn array also
 passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and
 whose two layout faults are caught. The static bench also prints the operating point at full
-scale. At tt with seed 1 it gives an LSB of 8.05 mV at TRIM 16, VBP 0.653 V and 0.379 V across each unit
-device. The powerup bench reads its outputs from 6.94 µs because VBP needs up to 4.7 µs after
-IREF arrives, as the table shows.
+scale. At tt with seed 1 it gives an LSB of 8.06 mV at TRIM 16, VBP 0.653 V and 0.391 V across
+each unit device. The powerup bench reads its outputs from 6.94 µs because the full scale needs
+up to 6.1 µs from the start of the supply ramp to settle within 0.5 LSB, as the table shows.
 
-Two runs outside CI complete the picture, both on the current design. `make crossings` ran the
-short benches at five more combinations of supply, temperature and passives (runs R10 and R11 in
-`doc/notes/crossings.md`). `make mc` ran the static bench over 100 seeds at tt and ss with the
-extracted array (`doc/mc/summary.md`): no seed missed a row, and the worst figures were 0.68 LSB
-of INL, 0.22 LSB of DNL and 17.6 mV of output common mode. The open points are in
+Runs outside CI complete the picture, with the extracted array. `make crossings` ran the short
+benches at five more combinations of supply, temperature and passives, and the long ones at two
+of them, on the design before the common-mode spread mend (runs R10 to R12 in
+`doc/notes/crossings.md`), and the loop bench again on the mend at the two crossings with the
+least common-mode phase margin (R13: 55.6° and 58.7°). `make mc` has not yet been run to its end on the spread mend, so `doc/mc/summary.md` still gives
+the design before it, whose output common-mode error had a mean + 3 sigma of 18.4 mV at ss over
+100 seeds. Scratch operating points of the mended static deck over seeds 1 to 30 give 8.55 mV
+at ss and 8.11 mV at tt (`doc/notes/leed_ota.md`). The open points are in
 `signoff/pending`.
 
 ## Pins
@@ -139,7 +177,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `make run` | simulates the whole DAC at the typical corner and prints every figure |
 | `make plots` | redraws the datasheet's plots in `doc/plots/` from the last `signoff run signoff/leed.toml` (`PLOT_PYTHON` names a Python with matplotlib) |
 | `make flow` | places and routes leed_logic with the stock OpenROAD flow in `build/flow` and prints its slack and routing figures (`doc/notes/leed_logic_flow.md`) |
-| `make crossings` | runs the short benches at the crossings of supply, temperature and passives, and powerup, tran and powerdown at two of them (outside CI, `doc/notes/crossings.md`) |
+| `make crossings` | runs the short benches at the crossings of supply, temperature and passives, and powerup, tran, powerdown and wakeup at two of them (outside CI, `doc/notes/crossings.md`) |
 | `make mc` | runs the static bench with 100 fixed seeds at tt_27C_1v80 and ss_m40C_1v70 and writes `doc/mc/static_mc.csv` and `doc/mc/summary.md` (outside CI; `MC_WORKERS` sets the cores, 8 by default) |
 
 `.ci/run` installs what the checks use and calls `make test`.

@@ -8,7 +8,7 @@ semi-magic knight tour, so a process gradient spreads across every code instead 
 along it. A fully differential transimpedance amplifier with 20 kΩ feedback turns the 51 µA full
 scale into the output voltage, and a 5-bit trim sets the full scale in production.
 
-All figures below come from the CI run of commit b6f1e84 (`.ci/run`, which runs `signoff run` on
+All figures below come from the CI run of commit 0d3eed8 (`.ci/run`, which runs `signoff run` on
 `signoff/leed.toml`) unless a row names another run. The source column says what made each one:
 
 - **extracted**: transistors in ngspice, with the drawn leed_array as Magic extracts it
@@ -55,30 +55,34 @@ TRIM is 16 unless a row says otherwise.
 | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
 | resolution | | 8 | | | bit | |
-| \|DNL\|, two seeds | 0.068 | 0.082, 0.127 | 0.149 | ≤ 0.5 | LSB | extracted, static |
-| \|INL\|, endpoint, two seeds | 0.308 | 0.482, 0.370 | 0.566 | ≤ 1.0 | LSB | extracted, static |
-| LSB at TRIM 16, two seeds | 7.72 | 8.05, 8.23 | 8.87 | | mV | extracted, static |
+| \|DNL\|, two seeds | 0.096 | 0.132, 0.115 | 0.153 | ≤ 0.5 | LSB | extracted, static |
+| \|INL\|, endpoint, two seeds | 0.233 | 0.324, 0.278 | 0.379 | ≤ 1.0 | LSB | extracted, static |
+| LSB at TRIM 16, two seeds | 7.73 | 8.06, 8.16 | 8.78 | | mV | extracted, static |
 | code error at 10 MS/s, end of each period | 0.118 | 0.123 | 0.127 | ≤ 1.0 | LSB | extracted, tran |
-| full-scale step settling to 0.5 LSB | 33.2 | 47.9 | 64.0 | ≤ 80 | ns | extracted, tran |
-| power, VDDA plus VDDD, at 10 MS/s | | 2.42 | | ≤ 4 at tt | mW | extracted, tran |
-| full scale untrimmed, against 2.04 V | −1.0 | +4.0 | +12.4 | printed | % | extracted, trim |
-| full scale after trim at the corner | −0.63 | −0.55 | +0.51 | ±1 | % | extracted, trim |
+| full-scale step settling to 0.5 LSB | 33.2 | 47.9 | 64.3 | ≤ 80 | ns | extracted, tran |
+| power, VDDA plus VDDD, at 10 MS/s | | 2.45 | | ≤ 4 at tt | mW | extracted, tran |
+| full scale untrimmed, against 2.04 V | −1.0 | +4.0 | +12.5 | printed | % | extracted, trim |
+| full scale after trim at the corner | −0.62 | −0.54 | +0.51 | ±1 | % | extracted, trim |
 | trim range down, TRIM 0 against 16 | −23.3 | −23.1 | −23.1 | ≤ −20 | % | extracted, trim |
 | trim range up, TRIM 31 against 16 | +21.7 | +21.7 | +22.1 | ≥ +20 | % | extracted, trim |
 | full-scale drift of a part trimmed at 27 °C | −3.9 | −0.5 | +9.3 | printed | % | extracted, trim |
 | the same on a poly-referenced IREF | −0.5 | +0.7 | +2.5 | printed | % | extracted, trim |
-| differential loop phase margin | 63.8 | 71.7 | 78.9 | ≥ 55 | ° | extracted, loop |
-| common-mode loop phase margin | 51.5 | 58.8 | 63.8 | ≥ 45 | ° | extracted, loop |
+| differential loop phase margin | 64.4 | 72.7 | 80.6 | ≥ 55 | ° | extracted, loop |
+| common-mode loop phase margin | 60.4 | 64.0 | 64.5 | ≥ 45 | ° | extracted, loop |
 | output noise, 10 Hz to 5 MHz, mid-code | 196.8 | 196.8 | 200.9 | ≤ 300 | µV rms | extracted, noise (`.noise` estimate) |
-| output common mode − VCM at codes 0, 128, 255, two seeds | 1.6 | 4.3 to 6.2 | 12.8 | ≤ 20 | mV | extracted, static |
-| common-mode error after power-up | 0.29 | 0.29 | 6.33 | ≤ 20 | mV | extracted, powerup |
-| full scale right after power-up | 2.021 | 2.122 | 2.295 | 1.70 to 2.55 | V | extracted, powerup |
-| VBP settling after IREF arrives | 4.41 | 4.59 | 4.71 | printed | µs | extracted, powerup |
+| output common mode − VCM at codes 0, 128, 255, two seeds | 1.3 | 4.9, 1.8 | 5.8 | ≤ 20 | mV | extracted, static |
+| common-mode error after power-up | 0.03 | 0.50 | 1.06 | ≤ 20 | mV | extracted, powerup |
+| full scale right after power-up | 2.021 | 2.121 | 2.294 | 1.70 to 2.55 | V | extracted, powerup |
+| full scale within 0.5 LSB after the supply ramp starts | 5.64 | 5.93 | 6.13 | printed | µs | extracted, powerup |
+| full scale within 0.5 LSB after IREF arrives late | 5.46 | 5.64 | 5.72 | printed | µs | extracted, powerup |
+| idle current, EN low, CLK stopped, IREF connected | 0.0489 | 0.0759 | 20.8 | ≤ 1 at tt | µA | extracted, powerdown |
+| wake-up from EN rising to the full scale within 0.5 LSB | 5.49 | 6.82 | 6.99 | ≤ 10 | µs | extracted, wakeup |
+| output common mode − VCM after wake-up | 0.001 | 0.49 | 1.06 | ≤ 20 | mV | extracted, wakeup |
 | model against transistor INL, per code, two seeds | | 0.024, 0.024 | | ≤ 0.2 at tt | LSB | model and extracted |
-| SFDR, 0.9985 MHz full-scale tone, with gradients | 62.89 | 62.90 | 62.90 | ≥ 60, stretch | dBc | model |
-| tour over raster worst \|INL\|, with gradients | 0.3024 | 0.3024 | 0.3026 | ≤ 0.25, stretch | | model |
+| SFDR, 0.9985 MHz full-scale tone, with gradients | 62.90 | 62.90 | 62.90 | ≥ 60, stretch | dBc | model |
+| tour over raster worst \|INL\|, with gradients | 0.3025 | 0.3025 | 0.3026 | ≤ 0.25, stretch | | model |
 | logic testbench mismatches, unknown outputs after reset | | 0, 0 | | 0 | | RTL |
-| logic setup and hold slack, slow and fast corners, 5 % derate | | 76.5, 0.31 | | ≥ 0 | ns | routed |
+| logic setup and hold slack, slow and fast corners, 5 % derate | | 76.3, 0.31 | | ≥ 0 | ns | routed |
 
 The tour-over-raster ratio misses its stretch limit of 0.25 at every corner. The tour's first
 cells all lie in the left half of the array, which holds the ratio near 0.30, as the plan's
@@ -116,14 +120,14 @@ The log of the tt run, trimmed and measured at 27 °C:
 
 ```
 target 2.04 V differential, trimmed at 27 C, measured at 27 C
-27 C ideal IREF trim 12  full scale 1.99794 V
-27 C ideal IREF trim 13  full scale 2.02883 V
-27 C ideal IREF trim 14  full scale 2.05954 V
-27 C ideal IREF trim 16  full scale 2.12081 V  from the gain 2.12084 V
-chosen trim code 13 at 27 C, residual -0.547 %
+27 C ideal IREF trim 12  full scale 1.99802 V
+27 C ideal IREF trim 13  full scale 2.02891 V
+27 C ideal IREF trim 14  full scale 2.05962 V
+27 C ideal IREF trim 16  full scale 2.12090 V  from the gain 2.12092 V
+chosen trim code 13 at 27 C, residual -0.543 %
 ```
 
-The chosen codes are 13 at tt, 8 at ss and 17 at ff, with residuals of −0.55, −0.63 and +0.51 %.
+The chosen codes are 13 at tt, 8 at ss and 17 at ff, with residuals of −0.54, −0.62 and +0.51 %.
 The bench also measures every code for the plot below (`trim.log` in each corner's run folder).
 
 ![Full scale against trim code](plots/trim.png)
@@ -134,10 +138,29 @@ Full scale against trim code at the three corners, each at its own temperature (
 
 The powerup bench ramps VDDA and VDDD from 0 V in 1 µs, once with IREF and VCM present and once
 with IREF and then VCM arriving after the supplies. The OTA and its common-mode loop start
-without help in both cases, and the output common mode comes within 6.3 mV of VCM at every
-corner. The cell bias VBP, which drives the gates of the whole array, is the slow node. It needs
-4.4 to 4.7 µs after IREF arrives to settle within 2 mV, so codes should be relied on from 5 µs
-after IREF is present.
+without help in both cases, and the output common mode comes within 1.1 mV of VCM at every
+corner. The cell bias VBP, which drives the gates of the whole array, is the slow node, so the
+full scale is within 0.5 LSB of its final value 5.64 to 6.13 µs after the supply ramp starts, or
+5.46 to 5.72 µs after a late IREF arrives. Codes can be relied on from 6.2 µs after both the
+supplies and IREF are present.
+
+## Power-down
+
+EN low turns every bias current off, holds the switch lines at code 0 and pulls OUTP and OUTN to
+VSS. The SoC should stop CLK while EN is low and may leave IREF connected, because a switch in
+series with the IREF pin opens and the pin rises to its source's compliance. EN rising restarts
+the bias, and the logic takes CODE again from the third rising CLK edge, as after RST_N.
+
+| Parameter | tt | ss | ff | Limit | Unit | Source |
+|---|---|---|---|---|---|---|
+| idle current into VDDA, VDDD and IREF | 0.0759 | 0.052 | 20.8 | ≤ 1 at tt | µA | extracted, powerdown |
+| wake-up to the full scale within 0.5 LSB, TRIM 16 and 0 | 5.70, 6.82 | 5.81, 6.99 | 5.49, 6.54 | ≤ 10 | µs | extracted, wakeup |
+| output common mode − VCM after wake-up | 0.49 | 0.001 | 1.06 | ≤ 20 | mV | extracted, wakeup |
+
+The idle current at ff was traced, on the design before the common-mode spread mend, to the
+off-state leakage of the OTA's lvt output loads, about 10 µA each at 125 °C, and was not traced
+again. Both outputs stay within 1 mV of VSS there. TRIM 0 wakes slowest, because only IBP,
+which scales with the trim current, pulls VBP down from VDDA.
 
 ## Full-scale drift and the IREF
 
@@ -162,10 +185,10 @@ cells is not in them. The model builds the total from each block's noise and the
 | sinks | 144.3 | 149.5 | 142.6 | µV rms |
 | unit cells | 118.8 | 122.2 | 117.8 | µV rms |
 | feedback resistors | 54.0 | 49.6 | 59.6 | µV rms |
-| OTA with its CMFB | 29.3 | 24.8 | 35.9 | µV rms |
+| OTA with its CMFB | 29.4 | 24.6 | 36.3 | µV rms |
 | bias | 3.0 | 3.4 | 2.7 | µV rms |
-| model total | 196.79 | 200.94 | 197.63 | µV rms |
-| transistor `.noise` | 196.79 | 200.94 | 197.63 | µV rms |
+| model total | 196.80 | 200.90 | 197.70 | µV rms |
+| transistor `.noise` | 196.80 | 200.90 | 197.70 | µV rms |
 
 Model runs without mismatch. The bias noise is common mode at mid-code, which is why it hardly
 shows.
@@ -198,4 +221,4 @@ tour order inside a dummy ring, with the VBP diode at the ring's corners.
 
 `doc/plots.py` makes the plots from a `signoff run` spec folder (`make plots`, which needs
 matplotlib), and `layout/plot.py` the picture of the array (`make doc/leed_array.png`). The plots
-above come from the CI run of commit b6f1e84.
+above come from the CI run of commit 0d3eed8.

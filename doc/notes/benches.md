@@ -12,7 +12,7 @@ and trim lines) or 100 Ohm (clock, reset and code) with 1 ns edges, and each out
 | loop | `tb/loop.sp` | loop gain broken at the OTA outputs, differential and common mode, by voltage and current injection | `pm_deg`, `cm_pm_deg` |
 | noise | `tb/noise.sp` | `.noise` of V(OUTP, OUTN) at mid-code, 10 Hz to 5 MHz | `vn_uv` |
 | powerup | `tb/powerup.sp` | supplies ramp in 1 us, then mid-code, code 0 and code 255; once with IREF and VCM present, once with them arriving after the supplies | `vcm_err_mv`, `fs_v`, `late_vcm_err_mv`, `vbp_settle_us` (late run, from IREF's arrival at 1.1 us until VBP stays within 2 mV of its value at 6.9 us) |
-| powerdown | `tb/powerdown.sp` | whole macro with its logic, EN falls while codes run at 10 MS/s, then CLK stops; TRIM 16 and 0 | `idle_ua` (VDDA, VDDD and IREF together, 2 to 2.5 us), its three parts, `iref_off_v`, `off_out_v` |
+| powerdown | `tb/powerdown.sp` | whole macro with its logic, EN falls while codes run at 10 MS/s, then CLK stops; TRIM 16 | `idle_ua` (VDDA, VDDD and IREF together, 2 to 2.5 us), its three parts, `iref_off_v`, `off_out_v` |
 | wakeup | `tb/wakeup.sp` | whole macro with its logic from the power-down state, EN rises and code 255 is loaded; TRIM 16 and 0 | `wake_us` (EN rising until the full scale stays within 0.5 LSB), `wake_cm_err_mv` |
 | trim | `leed/trim.py` | the production trim search at 27 C and at the corner, with the bench's IREF and again with a poly-referenced IREF | `fs_err_pct`, `range_lo_pct`, `range_hi_pct`, `untrimmed_pct`, `drift_pct`, `drift_polyref_pct` |
 | model | `leed/model_bench.py` | block runs of the core at the corner and seed, the model (`leed/model.py`), and the static deck on the same netlist (see `model.md`) | `inl_diff_lsb`, `sfdr_dbc`, `inl_ratio`, the model's INL, DNL and noise by block, the transistor `.noise` total |

@@ -98,6 +98,23 @@ the typical corner budgets.
   KLU (`benches.md`), 11.7 minutes beside one other simulation. It fills the cells that R11 left
   open.
 
+## Common-mode spread mend at the crossings
+
+R10 to R12 ran the design before the common-mode spread mend of `leed_ota.md`. The mend moves
+the common-mode loop, so R13 reran the loop bench on it at the two crossings with the least
+common-mode phase margin. The other cells of the table above were not rerun on the mend.
+
+| Bench | Figure | Limit | ss_m40C_1v70_rc_low | ss_125C_1v90_rc_low |
+|---|---|---|---|---|
+| loop, R10 (before) | cm_pm_deg | >= 45 | 54.1 | 53.0 |
+| loop, R13 (mend) | cm_pm_deg | >= 45 | 55.6 | 58.7 |
+| loop, R10 (before) | pm_deg | >= 55 | 66.3 | 62.7 |
+| loop, R13 (mend) | pm_deg | >= 55 | 66.2 | 62.7 |
+
+- R13: `signoff sim signoff/crossings/leed_crossings.toml loop --corner
+  ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low --samples 0`, on the mended design before it was
+  merged, schematic with the extracted array.
+
 ## Results
 
 Runs, from the project's root, with the bias as it was before the mend below:

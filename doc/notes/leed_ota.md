@@ -89,7 +89,7 @@ seeds.
 ## Where the spread comes from
 
 We split the mismatch spread of the output common mode at ss_m40C_1v70 into the device groups
-of the CMFB balance. The deck is the static bench's run.sp as `signoff sim` writes it, with the
+of the CMFB balance, on the design before the common-mode spread mend below. The deck is the static bench's run.sp as `signoff sim` writes it, with the
 same header, `.option seed` and netlist, so every seed draws the same mismatch as in `make mc`.
 Only the stimulus changes: the switch lines are held by one control voltage, and an operating
 point is taken at codes 0, 128 and 255. Its folded figure matches `doc/mc/static_mc.csv` within

@@ -44,16 +44,17 @@ comes within a fraction of a millivolt of its final value.
 ## Benches
 
 Two decks run the whole macro with its logic, from an IREF fed by a pfet mirror on its own
-supply, each at TRIM 16 and again at TRIM 0.
+supply.
 
 - `tb/powerdown.sp` runs codes 255 and 0 at 10 MS/s, lets EN fall during code 0 and stops the
   clock. The idle current into VDDA, VDDD and IREF is averaged from 2 to 2.5 us, 1.5 us after EN
-  fell. The deck is short, because the fault `iref_switch` reruns it.
+  fell. The deck is short and runs at TRIM 16 alone, because the fault `iref_switch` reruns it
+  and every trim unit is off with EN low.
 - `tb/wakeup.sp` starts from the power-down state (EN low, CLK stopped, code 255 on the pins,
   IREF at its source's compliance in the operating point). EN rises at 1 us, the clock runs for
   four edges and loads code 255, and the output is followed for 12 us. Code 255 puts half the
   full scale on the output, so the full scale is settled to 0.5 LSB once V(OUTP, OUTN) stays
-  within a quarter LSB of its final value.
+  within a quarter LSB of its final value. It runs at TRIM 16 and again at TRIM 0.
 
 ## Failures met
 
@@ -80,4 +81,8 @@ supply, each at TRIM 16 and again at TRIM 0.
   are now judged at every corner (`benches.md`). That deck still held the wake-up after the
   idle window, so the fault `iref_switch`, which needs only the idle current, reran all of it
   (969 s at tt in the CI run of 89950ff). The wake-up now has
-  its own deck, and the power-down deck ends after the idle window.
+  its own deck, and the power-down deck ends after the idle window. That saved less than hoped.
+  The power-down deck alone at TRIM 16 still took 11.7 CPU minutes at tt (`signoff sim
+  signoff/leed.toml powerdown --corner tt_27C_1v80 --samples 0`, beside nine other simulations),
+  against 6 to 13 minutes for both passes of the wake-up deck, so the 2.5 us with EN falling set
+  most of the time. Why that stretch is slow was not found.
