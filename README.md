@@ -190,7 +190,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `design/` | Beverley's tour table |
 | `rtl/` | `leed_logic.sv` |
 | `tb/` | ngspice benches and the logic's SystemVerilog testbenches |
-| `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim, the model and its bench, the logic testbench runner, mismatch statistics and flow scripts |
+| `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim, the model and its bench, the logic testbench runner, mismatch statistics, the output common-mode spread study (`cm_spread`) and flow scripts |
 | `layout/` | Magic script that draws `leed_array`, and the script of its plot |
 | `flow/` | Yosys synthesis script and its make rules, and the OpenROAD flow's configuration, SDC and hooks |
 | `signoff/` | `leed.limits.toml` and `leed_array.limits.toml` (the specification's limits), the locked limits of the blocks still to be drawn (`leed_bias`, `leed_sink`, `leed_tia`, `leed_macro`), `leed.toml`, `leed_array.toml`, `pending`, and `crossings/` for `make crossings` |
