@@ -142,7 +142,8 @@ unless another run is named beside them.
        diode and four behind a shared resistor, so the CMFB pair could lose most of its
        degeneration, and made the pair W=24 L=1. The plan was not reviewed again for it either.
      - Own row ``output_common_mode`` (codes 0, 128 and 255, both seeds, every corner, at most
-       20 mV) in ``signoff run``: at most 5.8 mV. ``make mc`` over 100 seeds at tt and ss.
+       20 mV) in ``signoff run``: at most 5.8 mV. ``make mc`` over 100 seeds at tt and ss:
+       mean + 3 sigma 7.8 and 8.5 mV.
    * - 15
      - The CMFB fix raises the common-mode loop gain or loads the sense node, and the
        common-mode phase margin at ff had only 3° to spare.

@@ -139,10 +139,7 @@ Runs outside CI complete the picture, with the extracted array. `make crossings`
 benches at five more combinations of supply, temperature and passives, and the long ones at two
 of them, on the design before the common-mode spread mend (runs R10 to R12 in
 `doc/notes/crossings.md`), and the loop bench again on the mend at the two crossings with the
-least common-mode phase margin (R13: 55.6° and 58.7°). `make mc` has not yet been run to its end on the spread mend, so `doc/mc/summary.md` still gives
-the design before it, whose output common-mode error had a mean + 3 sigma of 18.4 mV at ss over
-100 seeds. Scratch operating points of the mended static deck over seeds 1 to 30 give 8.55 mV
-at ss and 8.11 mV at tt (`doc/notes/leed_ota.md`). The open points are in
+least common-mode phase margin (R13: 55.6° and 58.7°). `make mc` ran the static bench over 100 seeds at tt and ss on the current design (`doc/mc/summary.md`): no seed missed a row, and the output common-mode error had a mean + 3 sigma of 8.5 mV at ss and 7.8 mV at tt (worst 8.1 and 7.1 mV), against 18.4 and 15.6 mV before the spread mend. The worst INL was 0.68 LSB and the worst DNL 0.22 LSB. The open points are in
 `signoff/pending`.
 
 ## Pins

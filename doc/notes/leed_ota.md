@@ -504,7 +504,8 @@ it:
 
 The figures before are the same runs on the unchanged design, except the static rows without
 mismatch, the noise and the powerup row, which are from "Common-mode mend" above. `make mc`, `powerdown`,
-tran at tt and powerup at tt and ff were not run.
+tran at tt and powerup at tt and ff were not run. The CI run of 0d3eed8 then ran every bench on the mend
+at the three corners (the README's results), and `make mc` its 100 seeds (`doc/mc/summary.md`).
 
 ## Common-mode phase margin at ff
 
@@ -532,7 +533,7 @@ shares were not separated.
 
 ## Open points
 
-- `doc/mc/summary.md` predates the common-mode spread mend, and `make mc` has not been run on
-  it.
+- `make mc` on the spread mend gives a mean + 3 sigma of 8.5 mV at ss and 7.8 mV at tt
+  over 100 seeds (`doc/mc/summary.md`), so the spread is no longer an open point.
 - The part of the output common-mode error that changes with code has a sigma of about 1.6 mV
   between codes 0 and 255, and its source has not been traced.
