@@ -34,20 +34,20 @@ Xinn foldn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=
 * so a microamp of fold error needs only about 2.6 mV of CMFB input at ss.
 * Regular Vt keeps the diode's |Vgs| above the fold sources' Vds at ff and 125 C, so the
 * diode's cascode stays saturated.
-Xfp_1 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
-Xfp_2 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
-Xfp_3 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
-Xfp_4 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
-Xfp_5 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
-Xfp_6 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
-Xfp_7 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
-Xfn_1 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
-Xfn_2 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
-Xfn_3 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; fast unit, same as a diode unit
-Xfn_4 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
-Xfn_5 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
-Xfn_6 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
-Xfn_7 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  ; slow unit, same as a diode unit
+Xfp_1 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfp_2 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfp_3 foldp vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfp_4 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfp_5 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfp_6 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfp_7 foldp vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfn_1 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfn_2 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfn_3 foldn vcmfb VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfn_4 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfn_5 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfn_6 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xfn_7 foldn vslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * One resistor for both sides, so its noise reaches the outputs as common mode only.
 XRslow vcmfb vslow VSS sky130_fd_pr__res_high_po w=0.35 l=500  ; 0.5 MOhm on 0.86 pF of gate, slow pole near 0.37 MHz
 Xcp x1p vbpc foldp VDDA sky130_fd_pr__pfet_01v8_lvt w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
