@@ -7,7 +7,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all array layout test pytest tourcheck signoff run crossings mc plots clean
 
-all: build/gen/leed_array.spice build/layout/leed_array.gds $(wildcard flow/logic.mk)
+# Every drawn block has a Magic script layout/<block>.tcl that writes build/layout/<block>.gds.
+LAYOUTS := leed_array
+GDS := $(LAYOUTS:%=build/layout/%.gds)
+
+all: build/gen/leed_array.spice $(GDS) $(wildcard flow/logic.mk)
 
 # ARRAY NETLIST
 build/gen/leed_array.spice: design/tour.txt leed/array_netlist.py leed/tour.py
@@ -16,23 +20,26 @@ build/gen/leed_array.spice: design/tour.txt leed/array_netlist.py leed/tour.py
 array:
 	$(PYTHON) -m leed.array_netlist spice/leed_array.spice
 
-# ARRAY LAYOUT
+# LAYOUTS
 # Magic returns 0 even when the script stops on an error, so the rule checks for the GDS.
-build/layout/leed_array.gds: layout/leed_array.tcl design/tour.txt
+build/layout/leed_array.gds: design/tour.txt
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/leed_array.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
-layout: build/layout/leed_array.gds
+layout: $(GDS)
 
-doc/leed_array.png: build/layout/leed_array.gds layout/plot.py
+# Layout pictures for doc/, one per drawn block, from layout/plot.py.
+doc/%.png: build/layout/%.gds layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py $< $@
 
 -include flow/logic.mk
 
 # CHECKS
-pytest: build/layout/leed_array.gds
+pytest: $(GDS)
 	$(PYTHON) -m pytest -q tests
 
 tourcheck: build/layout/leed_array.gds
