@@ -9,7 +9,8 @@ import numpy as np
 from leed import measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ("leed_ota", "leed_tia", "leed")
+PARENTS = ("leed_ota", "leed_tia", "leed", "leed_wires")
+WIRED = ("SUMP", "SUMN", "VBP", "VCASP", "VBN", "VBNC", "IBO", "OFF", "ENA")  # nets inside leed_analog with wire loads
 MID_CODE = 128          # the TIA transfer is taken around this code
 NOISE_CODE = 127        # as the transistor noise bench
 HOLD = 250e-9           # each state of the cell and TIA runs
@@ -49,7 +50,9 @@ def dut():
     thermometer = " ".join(f"T{k}" for k in range(1, 64))
     complement = " ".join(f"TB{k}" for k in range(1, 64))
     return ["", "* DEVICE UNDER TEST",
-            f"xdac VDDA 0 IREF EN VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN {thermometer} {complement} B0 B1 BB0 BB1 leed_analog"]
+            f"xdac VDDA 0 IREF EN VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN {thermometer} {complement} B0 B1 BB0 BB1 leed_analog",
+            "xwires 0 " + " ".join(f"xdac.{net}" for net in WIRED[:7]) + " OUTP OUTN "
+            + " ".join(f"xdac.{net}" for net in WIRED[7:]) + " leed_analog_wires"]
 
 
 def line_names():

@@ -29,7 +29,7 @@ def deck(header, netlist, root):
     lines = ["LEED production trim, analog core on transistors",
              f".include {header}", f".include {netlist}",
              f".include {root}/spice/leed_ota.spice", f".include {root}/spice/leed_tia.spice",
-             f".include {root}/spice/leed.spice",
+             f".include {root}/spice/leed.spice", f".include {root}/spice/leed_wires.spice",
              ".options klu",
              "",
              "* SUPPLY AND REFERENCES",
@@ -58,6 +58,8 @@ def deck(header, netlist, root):
     lines += ["",
               "* CORE AND OUTPUT LOADS",
               f"xcore VDDA 0 IREF en VCM trim0 trim1 trim2 trim3 trim4 OUTP OUTN {ports} leed_analog",
+              "xwires 0 xcore.SUMP xcore.SUMN xcore.VBP xcore.VCASP xcore.VBN xcore.VBNC xcore.IBO OUTP OUTN"
+              " xcore.OFF xcore.ENA leed_analog_wires",
               "cloadp OUTP 0 2p",
               "cloadn OUTN 0 2p",
               "",

@@ -7,6 +7,7 @@ LEED output noise at mid-code, an estimate from .noise
 .include ../spice/leed_ota.spice
 .include ../spice/leed_tia.spice
 .include ../spice/leed.spice
+.include ../spice/leed_wires.spice
 
 * SUPPLIES AND REFERENCES
 vdda VDDA 0 {vdd}
@@ -169,6 +170,7 @@ xdac VDDA 0 IREF EN VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUTP OUTN
 + TB34 TB35 TB36 TB37 TB38 TB39 TB40 TB41 TB42 TB43 TB44 TB45 TB46 TB47 TB48 TB49
 + TB50 TB51 TB52 TB53 TB54 TB55 TB56 TB57 TB58 TB59 TB60 TB61 TB62 TB63 B0 B1
 + BB0 BB1 leed_analog
+xwires 0 xdac.SUMP xdac.SUMN xdac.VBP xdac.VCASP xdac.VBN xdac.VBNC xdac.IBO OUTP OUTN xdac.OFF xdac.ENA leed_analog_wires
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
