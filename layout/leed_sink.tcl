@@ -29,7 +29,7 @@ set riser_offset 3.0    ;# their source, drain and pin columns
 set cascode_width 2.5
 set cascode_fingers 8
 set finger_pitch 0.79
-set cascode_y 33.07
+set cascode_y 33.07     ;# source strap 0.2 um above the top rail
 set top_y 35.6
 
 # HELPERS
@@ -200,7 +200,7 @@ set drain_via_y [expr {$bottom + $cascode_width - 0.445}]
 set drain_strap_y [expr {$bottom + $cascode_width + 0.915}]
 set source_y [expr {([lindex $strap 0] + [lindex $strap 1]) / 2}]
 set half [expr {$cascode_fingers / 2}]
-foreach {side sign line} {a -1 ap_y b 1 an_y} {
+foreach {sign line} {-1 ap_y 1 an_y} {
     set cx [expr {$centre_x + $sign * $cascode_offset}]
     set rx [expr {$centre_x + $sign * $riser_offset}]
     place $cascode_cell $cx $cascode_y
