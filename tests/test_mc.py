@@ -1,8 +1,11 @@
 import csv
+from pathlib import Path
 
 import pytest
 
 from leed import mc
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CONFIG = """include = "limits.toml"
 
@@ -120,8 +123,9 @@ def test_blocks_split_by_layout(config):
 
 def test_blocks_of_the_project():
     extracted, schematic = mc.blocks("signoff/leed.toml")
-    assert extracted == ["leed_array"]
-    assert "leed_bias" in schematic and "leed_array" not in schematic
+    drawn = [cell for cell in extracted + schematic if (ROOT / "layout" / f"{cell}.tcl").is_file()]
+    assert sorted(extracted) == sorted(drawn)
+    assert "leed_array" in extracted and not set(extracted) & set(schematic)
 
 
 def test_configuration_without_cells_fails(tmp_path):
