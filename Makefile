@@ -65,6 +65,7 @@ CROSSINGS := signoff/crossings/leed_crossings.toml
 CROSSINGS_SHORT := ss_m40C_1v70,ff_125C_1v70,ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low,ff_125C_1v90_rc_high,ff_125C_1v70_rc_high
 CROSSINGS_LONG := ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low
 CROSSINGS_CORES ?= 3
+CROSSINGS_BLOCKS := ff_125C_1v70,ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low,ff_125C_1v90_rc_high,ff_125C_1v70_rc_high
 
 crossings: all
 	signoff validate $(CROSSINGS)
@@ -72,7 +73,9 @@ crossings: all
 	short=$$?; \
 	signoff sim $(CROSSINGS) powerup tran powerdown wakeup --corner $(CROSSINGS_LONG) --samples 0 -j $(CROSSINGS_CORES) --out build/signoff/crossings.long; \
 	long=$$?; \
-	test $$short = 0 -a $$long = 0
+	signoff sim signoff/crossings/leed_sink_crossings.toml sink --corner $(CROSSINGS_BLOCKS) --samples 0 -j $(CROSSINGS_CORES) --out build/signoff/crossings.sink; \
+	sink=$$?; \
+	test $$short = 0 -a $$long = 0 -a $$sink = 0
 
 # MISMATCH STATISTICS OF THE STATIC BENCH
 MC_CORNERS := $(TYPICAL),ss_m40C_1v70
