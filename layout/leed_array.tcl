@@ -10,6 +10,9 @@ set track_pitch 0.5     ;# 0.32 met2 and 0.18 space, one via1 fits under a track
 set track_width 0.32
 set unit_x 5.5          ;# unit stack centre, clears the rail by 0.5 um
 set unit_rows {11.0 13.4 15.8 18.2} ;# 2.4 um step, set by poly and met1 spacing between units
+set fifth_row 8.6       ;# diode or dummy unit, one step below the cell's units
+set diode_line {8.25 8.65} ;# met2 row of the diode units' drains, over the fifth unit's drain strap
+set diode_column 12.0   ;# met3 in the ring columns joining the diode rows
 set bar_x 9.45          ;# source bar of the unit drains (net s)
 set casc_x 11.5
 set casc_y 15.4
@@ -91,7 +94,7 @@ set switch_cell [generate sky130_fd_pr__pfet_01v8 1 0.15 0 1]
 
 # POSITION PIECES
 proc frame {} {
-    global pitch rail vbp_row vcasp_row vbp_column vcasp_column
+    global pitch rail vbp_row vcasp_row vbp_column vcasp_column diode_line
     rect nwell 0 0 $pitch $pitch
     rect metal1 0 0 $rail $pitch
     rect metal1 0 0 $pitch $rail
@@ -108,6 +111,9 @@ proc frame {} {
     rect metal2 0 0.2 $pitch 1.0
     foreach x {2.0 6.0 10.0 14.0 18.0 22.0} { square via1 $x 0.6 0.13 }
 
+    # diode drain row
+    rect metal2 0 [lindex $diode_line 0] $pitch [lindex $diode_line 1]
+
     # gate grid
     rect metal2 0 [lindex $vbp_row 0] $pitch [lindex $vbp_row 1]
     rect metal2 0 [lindex $vcasp_row 0] $pitch [lindex $vcasp_row 1]
@@ -119,17 +125,21 @@ proc frame {} {
     square via2 $vcasp_column $y 0.14
 }
 
-# One unit device. role s: drain to the source bar. dummy: tied to VDDA, drain on the bar, which is
-# then VDDA too. idle: tied to VDDA, bar untouched. The offsets follow the generator's 1.4/7 device
-# (diffusion contacts at 3.53 to 3.76 um from its centre, gate contact 0.725 to 0.955 um above).
+# One unit device. role s: drain to the source bar. diode: drawn as s, with the drain strap on the
+# diode row instead, because the bar stops above it. dummy: tied to VDDA, drain on the bar, which
+# is then VDDA too. idle: tied to VDDA, bar untouched. The offsets follow the generator's 1.4/7
+# device (diffusion contacts at 3.53 to 3.76 um from its centre, gate contact 0.725 to 0.955 um above).
 proc unit {y role} {
-    global unit_cell unit_x rail bar_x
+    global unit_cell unit_x rail bar_x diode_line
     place $unit_cell $unit_x $y
     rect metal1 [expr {$rail - 0.1}] [expr {$y - 0.5}] [expr {$unit_x - 3.65}] [expr {$y + 0.2}]
-    if {$role eq "s"} {
+    if {$role eq "s" || $role eq "diode"} {
         rect metal1 [expr {$unit_x + 3.65}] [expr {$y - 0.5}] [expr {$bar_x + 0.4}] [expr {$y + 0.2}]
         rect metal1 [expr {$unit_x - 0.3}] [expr {$y + 0.6}] [expr {$unit_x + 0.3}] [expr {$y + 1.1}]
         square via1 $unit_x [expr {$y + 0.84}] 0.13
+        if {$role eq "diode"} {
+            square via1 [expr {$bar_x + 0.2}] [expr {([lindex $diode_line 0] + [lindex $diode_line 1]) / 2}] 0.13
+        }
     } else {
         # gate to the rail over the source, drain onto the gate
         rect metal1 [expr {$rail - 0.1}] [expr {$y + 0.725}] [expr {$unit_x - 3.4}] [expr {$y + 0.955}]
@@ -217,22 +227,36 @@ proc cascode_source {} {
 set bottom [lindex $unit_rows 0]
 set top [lindex $unit_rows end]
 
-# A position of four units and one leg. role: the units' role. mode: the leg's mode.
-proc single_leg {cell role mode} {
-    global unit_rows bottom top
+# A position of four units, the fifth unit and one leg. role: the four units' role. fifth: the
+# fifth unit's role. mode: the leg's mode.
+proc single_leg {cell role fifth mode} {
+    global unit_rows bottom top fifth_row
     load $cell
     frame
     foreach y $unit_rows { unit $y $role }
-    if {$role eq "s"} { vbp_riser $bottom }
+    unit $fifth_row $fifth
+    if {$role eq "s"} { vbp_riser $fifth_row }
     source_bar [expr {$bottom - 0.5}] [expr {$top + 0.2}]
     cascode_source
     leg 0 $mode
 }
 
-single_leg leed_unary s leg
+single_leg leed_unary s idle leg
 taps
-single_leg leed_dummy dummy dummy
-single_leg leed_diode s diode
+single_leg leed_unary_diode s diode leg
+taps
+single_leg leed_dummy dummy idle dummy
+
+# Ring corner: a diode cascode fed from the diode row through the source bar, units idle
+load leed_corner
+frame
+foreach y $unit_rows { unit $y idle }
+unit $fifth_row idle
+set y [expr {([lindex $diode_line 0] + [lindex $diode_line 1]) / 2}]
+source_bar [expr {$y - 0.3}] [expr {$top + 0.2}]
+square via1 [expr {$bar_x + 0.2}] $y 0.13
+cascode_source
+leg 0 diode
 
 # Binary slot: the two lower units feed the 2-LSB leg, the third the 1-LSB leg, the top one is a dummy.
 load leed_binary
@@ -242,7 +266,8 @@ unit $ya s
 unit $yb s
 unit $yc s
 unit $yd idle
-vbp_riser $bottom
+unit $fifth_row idle
+vbp_riser $fifth_row
 source_bar [expr {$ya - 0.5}] [expr {$yb + 0.2}]
 source_bar [expr {$casc_y - 0.9}] [expr {$yc + 0.2}]
 cascode_source
@@ -261,14 +286,24 @@ rect metal2 [lindex $sump_tap 0] [expr {[lindex $sump_tap 1] - 0.15}] [expr {[li
 rect metal2 [lindex $sumn_pad 0] [expr {[lindex $sumn_pad 1] - 0.15}] [expr {[lindex $sumn_pad 0] + $leg_step}] [expr {[lindex $sumn_pad 1] + 0.15}]
 
 # TOP CELL
-set rows {}
-set handle [open design/tour.txt]
-foreach line [split [read $handle] "\n"] {
-    set text [string trim [lindex [split $line "#"] 0]]
-    if {$text ne ""} { lappend rows $text }
+proc read_table {path} {
+    set lines {}
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        set text [string trim [lindex [split $line "#"] 0]]
+        if {$text ne ""} { lappend lines $text }
+    }
+    close $handle
+    return $lines
 }
-close $handle
+set rows [read_table design/tour.txt]
 if {[llength $rows] != 8} { error "design/tour.txt: expected 8 rows, found [llength $rows]" }
+set diodes {}
+foreach entry [read_table design/diode.txt] {
+    lassign $entry row column
+    lappend diodes "$row,$column"
+}
+if {[llength [lsort -unique $diodes]] != 16} { error "design/diode.txt: expected 16 different positions" }
 
 load leed_array
 for {set row 0} {$row < $size} {incr row} {
@@ -278,11 +313,14 @@ for {set row 0} {$row < $size} {incr row} {
         set corner [expr {($row == 0 || $row == $size - 1) && ($column == 0 || $column == $size - 1)}]
         set ring [expr {$row == 0 || $row == $size - 1 || $column == 0 || $column == $size - 1}]
         if {$corner} {
-            place leed_diode $x $y
+            place leed_corner $x $y
         } elseif {$ring} {
             place leed_dummy $x $y
         } elseif {[lindex $rows [expr {$row - 1}] [expr {$column - 1}]] == 64} {
+            if {[lsearch $diodes "$row,$column"] >= 0} { error "design/diode.txt: the binary slot holds no diode unit" }
             place leed_binary $x $y
+        } elseif {[lsearch $diodes "$row,$column"] >= 0} {
+            place leed_unary_diode $x $y
         } else {
             place leed_unary $x $y
         }
@@ -292,6 +330,16 @@ for {set row 0} {$row < $size} {incr row} {
 # VDDA rails closing the grid on the right and top
 rect metal1 $edge 0 [expr {$edge + $rail}] [expr {$edge + $rail}]
 rect metal1 0 $edge [expr {$edge + $rail}] [expr {$edge + $rail}]
+
+# DIODE ROWS
+# The rows run through every position of the grid and meet on met3 in both ring columns, which
+# carry them to the cascodes in the corners.
+set y [expr {([lindex $diode_line 0] + [lindex $diode_line 1]) / 2}]
+foreach column [list 0 [expr {$size - 1}]] {
+    set x [expr {$column * $pitch + $diode_column}]
+    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {($size - 1) * $pitch + $y}]
+    for {set row 0} {$row < $size} {incr row} { via 2 $x [expr {$row * $pitch + $y}] }
+}
 
 # SWITCH LINES
 # Columns 1 to 4 leave to the left edge, 5 to 8 to the right, so a track serves one of each.

@@ -8,8 +8,9 @@ UNIT = ("sky130_fd_pr__pfet_01v8", 1.4, 7.0)
 CASCODE = ("sky130_fd_pr__pfet_01v8_lvt", 2.0, 1.0)
 SWITCH = ("sky130_fd_pr__pfet_01v8", 1.0, 0.15)
 DIFFUSION = 0.29  # source or drain length of an unshared diffusion, um
-DIODE_PIECES = 4
 UNITS = 4
+FIFTH = UNITS + 1  # the diode or dummy unit that every position holds beside its cell
+DIODE_SOURCE = "sdiode"
 
 
 def device(name, drain, gate, source, kind):
@@ -29,32 +30,38 @@ def cell(place, units, on, off, dummies=0):
     return lines
 
 
-def diode(piece):
-    lines = [device(f"xu{piece}_{n}", f"s{piece}", "VBP", "VDDA", UNIT) for n in range(1, UNITS + 1)]
-    return lines + [device(f"xc{piece}", "VBP", "VCASP", f"s{piece}", CASCODE)]
+def tied(name, kind=UNIT):
+    return device(name, "VDDA", "VDDA", "VDDA", kind)
 
 
 def dummy(place):
-    lines = [device(f"xu{place}_{n}", "VDDA", "VDDA", "VDDA", UNIT) for n in range(1, UNITS + 1)]
-    return lines + [device(f"x{kind}{place}", "VDDA", "VDDA", "VDDA", model)
-                    for kind, model in (("c", CASCODE), ("p", SWITCH), ("n", SWITCH))]
+    lines = [tied(f"xu{place}_{n}") for n in range(1, FIFTH + 1)]
+    return lines + [tied(f"x{kind}{place}", model) for kind, model in (("c", CASCODE), ("p", SWITCH), ("n", SWITCH))]
 
 
 def ring(size):
     """Positions of the dummy ring around a size x size array, counted from 0 at the top left."""
     last = size + 1
-    corners = {(0, 0), (0, last), (last, 0), (last, last)}
     return [(r, c) for r in range(last + 1) for c in range(last + 1)
-            if (r in (0, last) or c in (0, last)) and (r, c) not in corners]
+            if (r in (0, last) or c in (0, last)) and (r, c) not in corners(size)]
 
 
-def netlist(rows):
+def corners(size):
+    last = size + 1
+    return [(0, 0), (0, last), (last, 0), (last, last)]
+
+
+def netlist(rows, diodes=None):
+    diodes = tour.diode_places() if diodes is None else diodes
+    if tour.positions(rows)[64] in diodes:
+        raise tour.TourError("the binary slot cannot hold a VBP diode unit")
     ports = ["VDDA", "VSS", "VBP", "VCASP", "SUMP", "SUMN", *(f"T{k}" for k in range(1, 64)),
              *(f"TB{k}" for k in range(1, 64)), "B0", "B1", "BB0", "BB1"]
-    text = ["* leed_array: written by leed/array_netlist.py from design/tour.txt, do not edit",
+    text = ["* leed_array: written by leed/array_netlist.py from design/tour.txt and design/diode.txt, do not edit",
             "* Each position holds four 0.2 uA pfet_01v8 units (W/L 1.4/7, WL 9.8 um2 for 2 % matching,",
             "* |Vgs| 1.15 V at tt), one lvt cascode (W/L 2/1, keeps VCASP above 0.25 V at ss -40 C)",
             "* and a W/L 1/0.15 switch pair whose drains add little to the summing nodes.",
+            "* A fifth unit in every position is a VBP diode unit in 16 of them and a dummy elsewhere.",
             "* VSS only ties the substrate ring of the layout.",
             "", ".subckt leed_array " + " ".join(ports[:6])]
     text += ["+ " + " ".join(ports[n:n + 16]) for n in range(6, len(ports), 16)]
@@ -68,9 +75,19 @@ def netlist(rows):
             else:
                 text.append(f"* {place}: unary cell {number}")
                 text += cell(place, UNITS, f"T{number}", f"TB{number}")
-    text.append("* VBP diode, one piece at each corner of the dummy ring")
-    for piece in range(1, DIODE_PIECES + 1):
-        text += diode(f"dio{piece}")
+
+    # The cells come first, in the order they had before the fifth units, so that they keep
+    # their mismatch draws.
+    text.append(f"* VBP diode, the fifth unit of {len(diodes)} tour positions into a cascode at each ring corner")
+    for r, c in sorted(diodes):
+        text.append(device(f"xur{r + 1}c{c + 1}_{FIFTH}", DIODE_SOURCE, "VBP", "VDDA", UNIT))
+    for r, c in corners(len(rows)):
+        text.append(device(f"xcr{r}c{c}", "VBP", "VCASP", DIODE_SOURCE, CASCODE))
+    text.append("* fifth units of the other tour positions, every terminal on VDDA")
+    text += [tied(f"xur{r}c{c}_{FIFTH}") for r in range(1, len(rows) + 1) for c in range(1, len(rows) + 1)
+             if (r - 1, c - 1) not in diodes]
+    text.append("* ring corners, units on VDDA beside the diode cascodes")
+    text += [tied(f"xur{r}c{c}_{n}") for r, c in corners(len(rows)) for n in range(1, FIFTH + 1)]
     text.append("* dummy ring, every terminal on VDDA")
     for r, c in ring(len(rows)):
         text += dummy(f"r{r}c{c}")
@@ -82,9 +99,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the leed_array netlist from the tour table.")
     parser.add_argument("output", type=Path)
     parser.add_argument("--table", type=Path, default=tour.TABLE)
+    parser.add_argument("--diode", type=Path, default=tour.DIODE)
     args = parser.parse_args(argv)
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(netlist(tour.read(args.table)))
+    args.output.write_text(netlist(tour.read(args.table), tour.diode_places(args.diode)))
     return 0
 
 

@@ -141,22 +141,46 @@ def coordinates(rows):
     return np.array([spot(k) for k in range(1, UNARY + 1)] + [spot(UNARY + 1)] * 2)
 
 
-def gradient(points, angle, linear_pp=LINEAR_PP, quadratic_corner=QUADRATIC_CORNER):
-    """g_l (cos t x + sin t y) + g_q (x^2 + y^2) - a0, relative, at each position.
+def gradient(points, angle, linear_pp=LINEAR_PP, quadratic_corner=QUADRATIC_CORNER, places=None):
+    """g_l (cos t x + sin t y) + g_q (x^2 + y^2) - a0, relative, at each point.
 
     g_l gives the linear part its peak-to-peak over the array's cells in every direction,
     g_q makes the corner cells quadratic_corner above the centre, and a0 takes out the mean
-    over the 64 cell places, so that the gradient moves no full scale by itself.
+    over the 64 cell places, so that the gradient moves no full scale by itself. The cell
+    places are the first 64 points unless given, which lets other points share their field.
     """
     x, y = points[:, 0], points[:, 1]
     theta = math.radians(angle)
     along = math.cos(theta) * x + math.sin(theta) * y
-    places = points[:UNARY + 1]
+    places = points[:UNARY + 1] if places is None else places
     span = np.ptp(math.cos(theta) * places[:, 0] + math.sin(theta) * places[:, 1])
     g_l = linear_pp / span
     g_q = quadratic_corner / 2            # x^2 + y^2 is 2 at a corner
     a0 = g_q * np.mean(places[:, 0] ** 2 + places[:, 1] ** 2)
     return g_l * along + g_q * (x ** 2 + y ** 2) - a0
+
+
+def reference_points(places, size=tour.SIZE):
+    """(x, y) of the VBP diode units, (row, column) from 0 at the top left, on the cells' scale."""
+    centre = (size - 1) / 2
+    return np.array([((column - centre) / centre, (centre - row) / centre) for row, column in places], float)
+
+
+def full_scale_shift(points, reference, angle):
+    """Relative full-scale shift under the gradient at one angle.
+
+    The diode sets VBP so that its units carry IBP, so an offset g_ref, the mean over its units,
+    scales every cell by (1 + g_k) / (1 + g_ref). The full scale moves by the weighted mean of that.
+    """
+    cells = gradient(points, angle)
+    g_ref = float(np.mean(gradient(reference, angle, places=points[:UNARY + 1])))
+    return float(WEIGHTS @ ((1 + cells) / (1 + g_ref) - 1) / WEIGHTS.sum())
+
+
+def full_scale_gradient(rows, places):
+    """{angle: full-scale shift in %} for the cells of the tour and the diode units at `places`."""
+    points, reference = coordinates(rows), reference_points(places, len(rows))
+    return {angle: 100 * full_scale_shift(points, reference, angle) for angle in ANGLES}
 
 
 def worst_over_angles(figures, pick=max):
@@ -343,15 +367,17 @@ def gradient_study(cells, transfer, rows):
     return study
 
 
-def evaluate(cells, transfer, noise, transistor_inl, rows=None):
+def evaluate(cells, transfer, noise, transistor_inl, rows=None, diodes=None):
     """The printed figures, and tables of INL by code and of the gradient study."""
     rows = tour.read() if rows is None else rows
+    diodes = tour.diode_places() if diodes is None else diodes
     values = outputs(cells.current, transfer, cells)
     inl, dnl = linearity(values)
     transistor_inl = np.asarray(transistor_inl, float)
     if transistor_inl.shape != (CODES,):
         raise ModelError(f"the transistor INL holds {transistor_inl.shape} codes, not {CODES}")
     study = gradient_study(cells, transfer, rows)
+    shift = full_scale_gradient(rows, diodes)
     tour_inl, raster_inl = (worst_over_angles(study[order][0]) for order in ("tour", "raster"))
     tour_sfdr, raster_sfdr = (worst_over_angles(study[order][1], pick=min) for order in ("tour", "raster"))
     ideal = WEIGHTS * cells.current.sum() / WEIGHTS.sum()
@@ -370,6 +396,7 @@ def evaluate(cells, transfer, noise, transistor_inl, rows=None):
         "inl_tour_lsb": tour_inl[1],
         "inl_raster_lsb": raster_inl[1],
         "inl_ratio": tour_inl[1] / raster_inl[1],
+        "fs_gradient_pct": max(abs(value) for value in shift.values()),
         "noise_uv": noise.total() * 1e6,
     }
     report.update({f"noise_{block}_uv": value * 1e6 for block, value in noise.shares().items()})
@@ -377,9 +404,9 @@ def evaluate(cells, transfer, noise, transistor_inl, rows=None):
         "model_codes": {"header": "code,model_v,model_inl_lsb,model_dnl_lsb,transistor_inl_lsb",
                         "values": np.column_stack([np.arange(CODES), values, inl, np.append(dnl, np.nan),
                                                    transistor_inl])},
-        "model_gradients": {"header": "angle_deg,tour_inl_lsb,raster_inl_lsb,tour_sfdr_dbc,raster_sfdr_dbc",
+        "model_gradients": {"header": "angle_deg,tour_inl_lsb,raster_inl_lsb,tour_sfdr_dbc,raster_sfdr_dbc,fs_shift_pct",
                             "values": np.array([[angle, study["tour"][0][angle], study["raster"][0][angle],
-                                                 study["tour"][1][angle], study["raster"][1][angle]]
+                                                 study["tour"][1][angle], study["raster"][1][angle], shift[angle]]
                                                 for angle in ANGLES])},
     }
     return report, tables

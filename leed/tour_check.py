@@ -10,6 +10,8 @@ import klayout.db as kdb
 from leed import tour
 
 SWITCH_LENGTH = 0.15  # um
+UNIT_LENGTH = 7.0
+CASCODE_LENGTH = 1.0
 GRID = tour.SIZE + 2  # tour positions inside the dummy ring
 BINARY = {("SUMN", "B0"), ("SUMN", "B1"), ("SUMP", "BB0"), ("SUMP", "BB1")}
 
@@ -34,6 +36,13 @@ class Switch:
     y: float
     gate: frozenset  # pin names on the gate net
     sides: frozenset  # pin names on either diffusion side
+
+
+@dataclass(frozen=True)
+class Diode:
+    x: float  # unit gate centre, um
+    y: float
+    source: int  # cluster of the drain net that the diode cascodes share
 
 
 # READING
@@ -71,8 +80,10 @@ def pin_labels(layout, top):
 def trace(path):
     """Every 0.15 um gate of the layout with the pins on its gate and diffusion nets.
 
-    Returns (switches, pins), where pins maps each label name to the number of separate nets
-    that carry it (0 for a label on no drawn shape).
+    Returns (switches, pins, diodes, cascodes). pins maps each label name to the number of
+    separate nets that carry it (0 for a label on no drawn shape). diodes are the unit devices
+    with their gate on VBP and a side on the source of a cascode whose drain is VBP, and
+    cascodes counts those cascodes.
     """
     layout, top = load(path)
 
@@ -119,20 +130,28 @@ def trace(path):
     def pins_on(net):
         return frozenset(names.get(net.cluster_id, ())) if net is not None else frozenset()
 
-    switches = []
+    switches, units, sources = [], [], {}
     circuit = l2n.netlist().circuit_by_name(top.name)
     if circuit is None:
-        return switches, pins
+        return switches, pins, [], 0
     for device in circuit.each_device():
-        if abs(device.parameter("L") - SWITCH_LENGTH) > 0.001:
-            continue
         terminal = device.device_class().terminal_id
+        gate = device.net_for_terminal(terminal("G"))
+        ends = [device.net_for_terminal(terminal(name)) for name in ("S", "D")]
         centre = device.trans.disp
-        switches.append(Switch(
-            round(centre.x, 3), round(centre.y, 3),
-            pins_on(device.net_for_terminal(terminal("G"))),
-            pins_on(device.net_for_terminal(terminal("S"))) | pins_on(device.net_for_terminal(terminal("D")))))
-    return switches, pins
+        length = device.parameter("L")
+        if abs(length - SWITCH_LENGTH) <= 0.001:
+            switches.append(Switch(round(centre.x, 3), round(centre.y, 3), pins_on(gate),
+                                   pins_on(ends[0]) | pins_on(ends[1])))
+        elif abs(length - UNIT_LENGTH) <= 0.001 and "VBP" in pins_on(gate):
+            units.append((round(centre.x, 3), round(centre.y, 3), ends))
+        elif abs(length - CASCODE_LENGTH) <= 0.001:
+            for end, other in (ends, ends[::-1]):
+                if end is not None and other is not None and "VBP" in pins_on(end):
+                    sources[other.cluster_id] = sources.get(other.cluster_id, 0) + 1
+    diodes = [Diode(x, y, end.cluster_id) for x, y, ends in units
+              for end in ends if end is not None and end.cluster_id in sources]
+    return switches, pins, diodes, sum(sources.values())
 
 
 # PLACING
@@ -160,17 +179,21 @@ def boundaries(values, count, axis):
     return [(ordered[n - 1] + ordered[n]) / 2 for n in cuts]
 
 
-def place(switches):
-    """{(row, column): [Switch]}, counted from 1 at the top left, ring included (0 and GRID - 1)."""
+def place(switches, diodes=()):
+    """{(row, column): [Switch]} and {(row, column): [Diode]}, counted from 1 at the top left,
+    ring included (0 and GRID - 1)."""
     if not switches:
         raise CheckError("no 0.15 um switch gates in the layout")
     columns = boundaries([switch.x for switch in switches], GRID, "column")
     rows = boundaries([switch.y for switch in switches], GRID, "row")
-    grid = {}
+    grid, units = {}, {}
     for switch in switches:
         key = (GRID - 1 - bisect(rows, switch.y), bisect(columns, switch.x))
         grid.setdefault(key, []).append(switch)
-    return grid
+    for diode in diodes:
+        key = (GRID - 1 - bisect(rows, diode.y), bisect(columns, diode.x))
+        units.setdefault(key, []).append(diode)
+    return grid, units
 
 
 # COMPARING
@@ -229,15 +252,35 @@ def compare(grid, rows):
     return problems
 
 
+def compare_diodes(units, cascodes, places):
+    """Problems of the VBP diode: one unit at each listed tour position, on one shared source."""
+    problems = []
+    expected = {(r + 1, c + 1) for r, c in places}
+    for r, c in sorted(expected - units.keys()):
+        problems.append(f"r{r}c{c}: no VBP diode unit")
+    for (r, c), found in sorted(units.items()):
+        if (r, c) not in expected:
+            problems.append(f"r{r}c{c}: {len(found)} VBP diode unit(s), not listed as a diode place")
+        elif len(found) > 1:
+            problems.append(f"r{r}c{c}: {len(found)} VBP diode units, expected 1")
+    sources = {diode.source for found in units.values() for diode in found}
+    if len(sources) > 1:
+        problems.append(f"the VBP diode units sit on {len(sources)} separate source nets")
+    if units and cascodes != tour.DIODE_CASCODES:
+        problems.append(f"{cascodes} cascode(s) from the diode units to VBP, expected {tour.DIODE_CASCODES}")
+    return problems
+
+
 def required_pins():
-    return ["SUMN", "SUMP", "VDDA", "B0", "B1", "BB0", "BB1"] + [
+    return ["SUMN", "SUMP", "VDDA", "VBP", "B0", "B1", "BB0", "BB1"] + [
         f"{prefix}{number}" for prefix in ("T", "TB") for number in range(1, tour.SIZE ** 2)]
 
 
-def check(path, table=tour.TABLE):
-    """The list of problems found, empty when the layout matches the table."""
+def check(path, table=tour.TABLE, diode=tour.DIODE):
+    """The list of problems found, empty when the layout matches the tables."""
     rows = tour.read(table)
-    switches, pins = trace(path)
+    places = tour.diode_places(diode)
+    switches, pins, diodes, cascodes = trace(path)
     problems = []
     for name in required_pins():
         if name not in pins:
@@ -245,7 +288,8 @@ def check(path, table=tour.TABLE):
         elif pins[name] == 0:
             problems.append(f"pin label {name} sits on no drawn shape of its layer")
     problems += [f"pin label {name} sits on {count} separate nets" for name, count in sorted(pins.items()) if count > 1]
-    return problems + compare(place(switches), rows)
+    grid, units = place(switches, diodes)
+    return problems + compare(grid, rows) + compare_diodes(units, cascodes, places)
 
 
 def shown(path):
@@ -259,18 +303,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the switch lines of a drawn leed_array GDS against the tour table.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--table", type=Path, default=tour.TABLE)
+    parser.add_argument("--diode", type=Path, default=tour.DIODE)
     args = parser.parse_args(argv)
     try:
-        problems = check(args.gds, args.table)
+        problems = check(args.gds, args.table, args.diode)
     except (CheckError, tour.TourError, OSError) as error:
         print(f"tour check: cannot run: {error}")
         return 2
     for problem in problems:
         print(f"tour check: {problem}")
     if problems:
-        print(f"tour check: FAILED, {len(problems)} problem(s) against {shown(args.table)}")
+        print(f"tour check: FAILED, {len(problems)} problem(s) against {shown(args.table)} and {shown(args.diode)}")
         return 1
-    print(f"tour check: {tour.SIZE ** 2 - 1} unary positions and the binary slot match {shown(args.table)}")
+    print(f"tour check: {tour.SIZE ** 2 - 1} unary positions and the binary slot match {shown(args.table)}, "
+          f"the {tour.DIODE_UNITS} VBP diode units {shown(args.diode)}")
     return 0
 
 

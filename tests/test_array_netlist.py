@@ -1,5 +1,7 @@
 import re
 
+import pytest
+
 from leed import array_netlist, tour
 
 
@@ -34,14 +36,41 @@ def test_unit_count():
     assert " m=" not in text and "mult" not in text
 
 
+def test_diode_units_sit_at_the_listed_places():
+    text = array_netlist.netlist(tour.read())
+    found = re.findall(r"(?m)^xu(r\d+c\d+)_5 sdiode VBP VDDA VDDA ", text)
+    assert sorted(found) == sorted(f"r{r + 1}c{c + 1}" for r, c in tour.diode_places())
+    cascodes = re.findall(r"(?m)^xc(r\d+c\d+) VBP VCASP sdiode VDDA ", text)
+    assert cascodes == ["r0c0", "r0c9", "r9c0", "r9c9"]
+
+
+def test_every_position_holds_a_fifth_unit():
+    text = array_netlist.netlist(tour.read())
+    fifth = set(re.findall(r"(?m)^xu(r\d+c\d+)_5 ", text))
+    assert fifth == {f"r{r}c{c}" for r in range(10) for c in range(10)}
+
+
+def test_cells_keep_their_order_ahead_of_the_diode():
+    text = array_netlist.netlist(tour.read())
+    names = re.findall(r"(?m)^(x\S+) ", text)
+    assert names.index("xur1c4_5") == 63 * 7 + 10
+
+
+def test_binary_slot_cannot_hold_a_diode_unit():
+    places = [place for place in tour.diode_places() if place != (1, 2)] + [(2, 7)]
+    with pytest.raises(tour.TourError, match="binary slot"):
+        array_netlist.netlist(tour.read(), places)
+
+
 def test_dummy_ring():
     text = array_netlist.netlist(tour.read())
     tied = re.findall(r"(?m)^x(\w)(r\d+c\d+)\S* VDDA VDDA VDDA VDDA ", text)
     places = {place for _, place in tied}
-    assert len(places) == 32 + 1  # the ring without its corners, and the binary slot's dummy unit
-    assert all(place[1] in "09" or place[-1] in "09" for place in places - {"r3c8"})
-    assert len(tied) == 32 * (4 + 3) + 1
-    assert len(re.findall(r"(?m)^x", text)) == 63 * 7 + 10 + 4 * 5 + 32 * 7
+    ring = {place for place in places if place[1] in "09" or place[-1] in "09"}
+    assert len(ring) == 36
+    assert len(places - ring) == 64 - 16  # the tour positions' dummy fifth units
+    assert len(tied) == 32 * (5 + 3) + 4 * 5 + 48 + 1  # with the binary slot's dummy unit
+    assert len(re.findall(r"(?m)^x", text)) == 63 * 7 + 10 + 16 + 4 + 48 + 4 * 5 + 32 * 8
 
 
 def test_ports_start_with_the_supplies():

@@ -134,6 +134,32 @@ def test_no_angle_fails():
         model.worst_over_angles({})
 
 
+def test_reference_at_the_array_mean_leaves_the_full_scale():
+    # The diode places share the cells' mean square radius and their centroid, so g_ref is 0 and
+    # the full scale moves only because the binary slot weighs 3 LSB where a unary cell weighs 4.
+    rows = tour.read()
+    points = model.coordinates(rows)
+    reference = model.reference_points(tour.diode_places())
+    for angle in (0, 45, 90, 200):
+        g_ref = np.mean(model.gradient(reference, angle, places=points[:model.UNARY + 1]))
+        assert g_ref == pytest.approx(0.0, abs=1e-12)
+        binary = model.gradient(points, angle)[-1]
+        assert model.full_scale_shift(points, reference, angle) == pytest.approx(-binary / 255, abs=1e-12)
+    worst = max(abs(value) for value in model.full_scale_gradient(rows, tour.diode_places()).values())
+    assert worst < 0.01
+
+
+def test_reference_at_the_ring_corners_lowers_the_full_scale():
+    # Corners at 4.5 pitches: g_ref = 0.005 (2 x (4.5/3.5)^2 - 10.5/12.25) = 1.224 %, and the
+    # full scale falls by 1 - 1/1.01224, less the binary slot's share.
+    corners = [(-1, -1), (-1, 8), (8, -1), (8, 8)]
+    shift = model.full_scale_gradient(tour.read(), corners)
+    g_ref = 0.005 * (2 * (4.5 / 3.5) ** 2 - 10.5 / 12.25)
+    assert g_ref == pytest.approx(0.01224, abs=1e-5)
+    assert all(value == pytest.approx(-100 * g_ref / (1 + g_ref), abs=0.01) for value in shift.values())
+    assert max(abs(value) for value in shift.values()) == pytest.approx(1.214, abs=0.001)
+
+
 # SPECTRUM
 
 def test_tone_with_a_known_spur():

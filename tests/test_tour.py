@@ -50,3 +50,37 @@ def test_repeated_number_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         tour.read(tmp_path / "none.txt")
+
+
+# DIODE PLACES
+def test_diode_places_see_the_mean_of_the_array():
+    places = tour.diode_places()
+    centre = (tour.SIZE - 1) / 2
+    radius = [(r - centre) ** 2 + (c - centre) ** 2 for r, c in places]
+    array = [(r - centre) ** 2 + (c - centre) ** 2 for r in range(tour.SIZE) for c in range(tour.SIZE)]
+    assert sum(radius) / len(radius) == pytest.approx(sum(array) / len(array)) == 10.5
+    assert sum(r - centre for r, _ in places) == sum(c - centre for _, c in places) == 0
+
+
+def test_diode_places_are_4_fold_symmetric():
+    places = set(tour.diode_places())
+    last = tour.SIZE - 1
+    assert places == {(c, last - r) for r, c in places} == {(last - r, c) for r, c in places}
+
+
+def test_diode_places_do_not_cover_the_binary_slot():
+    assert tour.positions(tour.read())[64] not in tour.diode_places()
+
+
+def test_diode_place_outside_the_array_fails(tmp_path):
+    table = tmp_path / "diode.txt"
+    table.write_text("\n".join(["1 4"] * 15 + ["9 1"]) + "\n")
+    with pytest.raises(tour.TourError, match="outside"):
+        tour.diode_places(table)
+
+
+def test_repeated_diode_place_fails(tmp_path):
+    table = tmp_path / "diode.txt"
+    table.write_text("\n".join(f"{1 + n // 8} {1 + n % 8}" for n in range(15)) + "\n1 1\n")
+    with pytest.raises(tour.TourError, match="16 different"):
+        tour.diode_places(table)

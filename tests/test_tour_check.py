@@ -11,6 +11,8 @@ PITCH = 20.0
 EDGE = tour_check.GRID * PITCH
 TRACK = 0.45
 SUMN_BUS, SUMP_BUS, VDDA_BUS = EDGE + 1.0, EDGE + 2.0, -1.0
+SOURCE_BUS, VBP_BUS = -2.0, -3.0
+SOURCE_LINE, VBP_LINE = 10.7, 12.0  # above the position's bottom, clear of the tracks
 
 
 class Sketch:
@@ -59,16 +61,41 @@ def up_to_met2(sketch, x, y):
     sketch.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
-def draw_array(path, rows, flipped=(), missing=(), cut=(), unlabelled=()):
+def long_device(sketch, left, bottom, length, source, drain=None, gate=None):
+    """A pfet W 1.4 um standing left of the switches, its source on top, with the source, and the
+    drain and gate when given, on met1 lines."""
+    top = bottom + 11.2
+    sketch.box("diff", left + 0.5, top - length - 2.0, left + 1.9, top)
+    sketch.box("poly", left, top - length - 1.0, left + 2.4, top - 1.0)
+    for x, y, line in ((1.5, top - 0.5, source), (0.8, top - length - 1.5, drain), (2.15, top - 1.0 - length / 2, gate)):
+        if line is not None:
+            sketch.box("licon", left + x - 0.085, y - 0.085, left + x + 0.085, y + 0.085)
+            stub(sketch, left + x, y, bottom + line)
+            up_to_met1(sketch, left + x, bottom + line)
+
+
+def draw_array(path, rows, flipped=(), missing=(), cut=(), unlabelled=(), diodes=None, cascodes=4):
     """The ring and tour positions of leed_array on a 20 um pitch, one track per gate.
 
     T lines and VDDA run on met1, TB and binary lines on met2. SUMN and SUMP run on met1 in
-    each row and join on met2 buses at the right edge.
+    each row and join on met2 buses at the right edge. The VBP diode units (tour places from 0)
+    and its cascodes in the ring corners sit on a VBP and a source line in each row, which
+    join on met2 buses at the left edge.
     """
     sketch = Sketch()
     labels = {}
+    diodes = tour.diode_places() if diodes is None else diodes
+    corners = [(0, 0), (0, tour_check.GRID - 1), (tour_check.GRID - 1, 0), (tour_check.GRID - 1, tour_check.GRID - 1)]
     for r in range(tour_check.GRID):
         bottom = (tour_check.GRID - 1 - r) * PITCH
+        for bus, y in ((SOURCE_BUS, SOURCE_LINE), (VBP_BUS, VBP_LINE)):
+            sketch.box("met1", bus - 0.2, bottom + y - 0.1, EDGE, bottom + y + 0.1)
+            sketch.box("via", bus - 0.075, bottom + y - 0.075, bus + 0.075, bottom + y + 0.075)
+        for c in range(tour_check.GRID):
+            if (r - 1, c - 1) in diodes:
+                long_device(sketch, c * PITCH, bottom, 7.0, SOURCE_LINE, gate=VBP_LINE)
+            if (r, c) in corners[:cascodes]:
+                long_device(sketch, c * PITCH, bottom, 1.0, SOURCE_LINE, drain=VBP_LINE)
         tracks = iter(bottom + 1.0 + TRACK * n for n in range(40))
         vdda = next(tracks)
         sketch.box("met1", VDDA_BUS, vdda - 0.1, EDGE - PITCH / 2, vdda + 0.1)
@@ -115,6 +142,9 @@ def draw_array(path, rows, flipped=(), missing=(), cut=(), unlabelled=()):
     sketch.box("met2", SUMN_BUS - 0.2, 0.0, SUMN_BUS + 0.2, top)
     sketch.box("met2", SUMP_BUS - 0.2, 0.0, SUMP_BUS + 0.2, top)
     sketch.box("met2", VDDA_BUS - 0.2, 0.0, VDDA_BUS + 0.2, top)
+    sketch.box("met2", SOURCE_BUS - 0.2, 0.0, SOURCE_BUS + 0.2, top)
+    sketch.box("met2", VBP_BUS - 0.2, 0.0, VBP_BUS + 0.2, top)
+    sketch.label("VBP", "met2", VBP_BUS, top - 0.1, datatype=16)
     sketch.box("via2", SUMP_BUS - 0.1, top - 0.5, SUMP_BUS + 0.1, top - 0.3)
     sketch.box("met3", SUMP_BUS - 0.3, top - 0.7, SUMP_BUS + 0.3, top)
     sketch.label("SUMN", "met2", SUMN_BUS, top - 0.1, datatype=16)
@@ -145,7 +175,7 @@ def test_gate_traced_up_the_whole_stack(tmp_path):
     sketch.label("T1", "met5", *gate)
     stub(sketch, *side, side[1])
     sketch.label("SUMN", "li1", *side)
-    switches, pins = tour_check.trace(sketch.write(tmp_path / "stack.gds"))
+    switches, pins, _, _ = tour_check.trace(sketch.write(tmp_path / "stack.gds"))
     assert [(switch.gate, switch.sides) for switch in switches] == [({"T1"}, {"SUMN"})]
     assert pins == {"T1": 1, "SUMN": 1}
 
@@ -158,7 +188,7 @@ def test_missing_via_leaves_gate_unlabelled(tmp_path):
     sketch.box("met1", gate[0] - 0.2, gate[1] - 0.2, gate[0] + 5.0, gate[1] + 0.2)
     sketch.box("met2", gate[0] + 4.0, gate[1] - 0.2, gate[0] + 5.0, gate[1] + 0.2)
     sketch.label("T1", "met2", gate[0] + 4.5, gate[1], datatype=16)
-    switches, pins = tour_check.trace(sketch.write(tmp_path / "open.gds"))
+    switches, pins, _, _ = tour_check.trace(sketch.write(tmp_path / "open.gds"))
     assert [switch.gate for switch in switches] == [frozenset()]
     assert pins == {"T1": 1}
 
@@ -168,7 +198,7 @@ def test_only_short_gates_count_as_switches(tmp_path):
     switch(sketch, 0.0, 0.0, length=0.15)
     switch(sketch, 5.0, 0.0, length=1.0)
     switch(sketch, 10.0, 0.0, length=7.0)
-    switches, _ = tour_check.trace(sketch.write(tmp_path / "lengths.gds"))
+    switches, *_ = tour_check.trace(sketch.write(tmp_path / "lengths.gds"))
     assert [switch.x for switch in switches] == [0.075]
 
 
@@ -181,7 +211,7 @@ def test_devices_in_subcells_are_traced(tmp_path):
         sketch.top.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(kdb.DVector(x, 0.0))))
     sketch.box("poly", gate[0], gate[1] - 0.1, gate[0] + 30.0, gate[1] + 0.1)
     sketch.label("T7", "poly", gate[0] + 15.0, gate[1])
-    switches, pins = tour_check.trace(sketch.write(tmp_path / "cells.gds"))
+    switches, pins, _, _ = tour_check.trace(sketch.write(tmp_path / "cells.gds"))
     assert sorted((switch.x, switch.gate) for switch in switches) == [(0.075, {"T7"}), (30.075, {"T7"})]
     assert pins == {"T7": 1}
 
@@ -191,6 +221,27 @@ def test_synthetic_array_passes(tmp_path, capsys):
     code, out = run(draw_array(tmp_path / "array.gds", tour.read()), capsys)
     assert code == 0, out
     assert "63 unary positions and the binary slot match" in out
+
+
+def test_synthetic_diode_is_traced(tmp_path):
+    switches, pins, diodes, cascodes = tour_check.trace(draw_array(tmp_path / "array.gds", tour.read()))
+    assert len(diodes) == tour.DIODE_UNITS and cascodes == tour.DIODE_CASCODES
+    assert len({diode.source for diode in diodes}) == 1
+    assert pins["VBP"] == 1
+
+
+def test_diode_unit_in_the_wrong_place_fails(tmp_path, capsys):
+    places = [place for place in tour.diode_places() if place != (5, 6)] + [(5, 5)]
+    code, out = run(draw_array(tmp_path / "moved.gds", tour.read(), diodes=places), capsys)
+    assert code == 1
+    assert "r6c7: no VBP diode unit" in out
+    assert "r6c6: 1 VBP diode unit(s), not listed as a diode place" in out
+
+
+def test_missing_diode_cascode_fails(tmp_path, capsys):
+    code, out = run(draw_array(tmp_path / "cascodes.gds", tour.read(), cascodes=3), capsys)
+    assert code == 1
+    assert "3 cascode(s) from the diode units to VBP, expected 4" in out
 
 
 def test_synthetic_array_with_two_cells_swapped_fails(tmp_path, capsys):
