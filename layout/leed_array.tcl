@@ -12,6 +12,7 @@ set unit_x 5.5          ;# unit stack centre, clears the rail by 0.5 um
 set unit_rows {11.0 13.4 15.8 18.2} ;# 2.4 um step, set by poly and met1 spacing between units
 set fifth_row 8.6       ;# diode or dummy unit, one step below the cell's units
 set diode_line {8.25 8.65} ;# met2 row of the diode units' drains, over the fifth unit's drain strap
+set track_shield {6.55 6.95} ;# VDDA met2 between the highest track and the diode row
 set diode_column 12.0   ;# met3 in the ring columns joining the diode rows
 set bar_x 9.45          ;# source bar of the unit drains (net s)
 set casc_x 11.5
@@ -94,7 +95,7 @@ set switch_cell [generate sky130_fd_pr__pfet_01v8 1 0.15 0 1]
 
 # POSITION PIECES
 proc frame {} {
-    global pitch rail vbp_row vcasp_row vbp_column vcasp_column diode_line
+    global pitch rail vbp_row vcasp_row vbp_column vcasp_column diode_line track_shield
     rect nwell 0 0 $pitch $pitch
     rect metal1 0 0 $rail $pitch
     rect metal1 0 0 $pitch $rail
@@ -111,8 +112,13 @@ proc frame {} {
     rect metal2 0 0.2 $pitch 1.0
     foreach x {2.0 6.0 10.0 14.0 18.0 22.0} { square via1 $x 0.6 0.13 }
 
-    # diode drain row
+    # diode drain row and its shield
+    # Without the shield the TB lines of column 4, on the highest track and running left under
+    # three positions, coupled 1.8 fF each into the diode row against 0.2 fF for their T lines.
+    # Each switching kicked VBP, and the model's cells run read that column 4.5 % low.
     rect metal2 0 [lindex $diode_line 0] $pitch [lindex $diode_line 1]
+    rect metal2 0 [lindex $track_shield 0] $pitch [lindex $track_shield 1]
+    square via1 [expr {$rail / 2}] [expr {([lindex $track_shield 0] + [lindex $track_shield 1]) / 2}] 0.13
 
     # gate grid
     rect metal2 0 [lindex $vbp_row 0] $pitch [lindex $vbp_row 1]

@@ -2,19 +2,35 @@
 
 The array is drawn by one Magic script, `layout/leed_array.tcl`, from the kit's pfet generators
 (`make layout` writes `build/layout/leed_array.gds` in under a second). It reads
-`design/tour.txt` and places a 10x10 grid on a 24 um pitch: the 8x8 tour positions, a ring of
-32 dummy positions and the four VBP diode pieces at the ring's corners. The grid is 240 um
-square. With the gate straps, the VSS ring and the pins the cell measures 254 x 253 um
-(64262 um²).
+`design/tour.txt` and `design/diode.txt` and places a 10x10 grid on a 24 um pitch: the 8x8 tour
+positions, a ring of 32 dummy positions and four corner positions that hold the VBP diode's
+cascodes. The grid is 240 um square. With the gate straps, the VSS ring and the pins the cell
+measures 254 x 253 um (64262 um²).
 
-Four position cells are drawn once and placed 100 times:
+Every position holds a fifth unit device of the cell's 1.4/7 geometry one unit step below its
+four cell units. In the 16 tour positions listed in `design/diode.txt` it is a VBP diode unit,
+and everywhere else it is a dummy on VDDA, so all 64 tour positions look the same to the
+lithography and the gradients. The 16 places are two octets, at (±0.5, ±3.5) and (±3.5, ±0.5)
+pitches from the array centre and at (±1.5, ±2.5) and (±2.5, ±1.5). Their mean square radius is
+(12.5 + 8.5)/2 = 10.5 pitch², exactly that of the 64 positions, and their 4-fold symmetry cancels
+any linear gradient, so the diode sees the mean cell. The diode keeps its 16 units into four lvt
+cascodes at the units' current density of today. The cascodes stay at the ring corners, because
+a cascode only sets the units' Vds. Each row and each column holds two diode units, and none sits
+in the binary slot.
 
-| Cell | Contents |
-|---|---|
-| `leed_unary` | four units (pfet_01v8 1.4/7) into one lvt cascode (2/1) and a switch pair (1/0.15) |
-| `leed_binary` | the lowest two units feed the 2-LSB leg, the third feeds the 1-LSB leg and the top one is a dummy, with the second leg 6 um to the right of the first |
-| `leed_dummy` | the unary contents with every terminal on VDDA |
-| `leed_diode` | four units and a cascode whose drain is VBP, no switches |
+Six position cells are drawn once and placed 100 times:
+
+| Cell | Placed | Contents |
+|---|---|---|
+| `leed_unary` | 47 tour positions | four units (pfet_01v8 1.4/7) into one lvt cascode (2/1) and a switch pair (1/0.15), a dummy fifth unit |
+| `leed_unary_diode` | 16 tour positions | as `leed_unary`, with the fifth unit a VBP diode unit whose drain is on the diode row |
+| `leed_binary` | the binary slot | the lowest two units feed the 2-LSB leg, the third feeds the 1-LSB leg and the top one is a dummy, with the second leg 6 um to the right of the first, and a dummy fifth unit |
+| `leed_dummy` | 32 ring positions | the unary contents and the fifth unit with every terminal on VDDA |
+| `leed_corner` | 4 ring corners | five idle units and a diode cascode from the diode row to VBP, no switches |
+
+Every unit that is not a working unit is a dummy with gate, source and drain on VDDA. The
+positions of the diode units come from `design/diode.txt` alone, which the layout script,
+`leed/array_netlist.py`, `leed/tour_check.py` and the model read.
 
 `doc/leed_array.png` is drawn from the GDS by `layout/plot.py` (`make doc/leed_array.png`).
 
@@ -27,6 +43,18 @@ which poly and met1 spacing between the units set. The cascode and the switch pa
 right, with the switch gates contacted on the channel side. The VBP and VCASP row lines run
 along the top of every position.
 
+The fifth unit fits in the 24 um pitch, so the pitch and the area stay as they were. Its row
+is at 8.6 um, one 2.4 um step below the cell units at 11.0 to 18.2 um, in a band that held no
+device before. Below it the switch tracks end at 6.3 um on met2. A unit above the cell units
+would fit under the VBP and VCASP met2 rows at 21.5 to 23.1 um, but its drain row would then have
+to squeeze between those rows and the next position's shield, so the free band below was taken.
+The fifth unit's drain
+strap ends under a met2 diode row at 8.25 to 8.65 um, which runs through every position of the
+grid. A diode unit has a via1 onto that row, and the source bar of a cell stops at 10.5 um
+above it. The VBP riser of every tour position now starts at 9.2 um so that it reaches the
+fifth unit's gate. The diode units sit at least one pitch from the well edge, where the corner
+pieces had their left units 1.6 um from it.
+
 ## Nets and layers
 
 | Net | Layers | Routing |
@@ -34,6 +62,7 @@ along the top of every position.
 | VDDA | met1, met2 | 1 um rails on every position's left and bottom edges, closed on the right and top, a grid of 24 um mesh, and a 0.8 um met2 shield over each bottom rail |
 | VSS | met1 on ptap | ring 5 um outside the nwell, ties the substrate only |
 | VBP, VCASP | met2 rows, met3 columns, met4 straps | via2 at every row and column crossing, met4 straps above and below the grid tie all ten columns, pins at the middle of the top straps |
+| sdiode (diode units' drains, internal) | met2 rows, met3 | a met2 row at 8.45 um in every row of the grid, joined by a met3 line at x = 12 um in both ring columns, which feeds the source bar of each corner cascode |
 | SUMP, SUMN | met3 vertical, met4 horizontal | H-trees from the array's right edge to a tap in each tour position |
 | T1..T63, TB1..TB63, B0, B1, BB0, BB1 | met1 jog, met2 track | columns 1 to 4 leave to the left edge and 5 to 8 to the right, so one track serves one line of each side |
 
@@ -49,10 +78,17 @@ line pins are on met2 at x = -7 um and x = 247 um, SUMP and SUMN on met4 at the 
 
 ## Schematic changes
 
-`leed/array_netlist.py` now writes the dummy ring (32 positions of four units, a cascode and two
-switches, all on VDDA) after the VBP diode, so the instance order of the working devices is
-unchanged. The subcircuit has a VSS port after VDDA for the substrate ring, which `spice/leed.spice`
-passes as VSS and `tb/loop.sp` as 0. The netlist holds 695 devices.
+`leed/array_netlist.py` writes the 63 unary cells and the binary slot first, in the order they
+had before the diode moved, so that they keep their mismatch draws. The VBP diode follows (its 16
+units on the internal net sdiode and the four cascodes from sdiode to VBP), then the 48 dummy
+fifth units of the tour positions, the five idle units of each corner and the dummy ring (32
+positions of five units, a cascode and two switches, all on VDDA). The subcircuit has a VSS port
+after VDDA for the substrate ring, which `spice/leed.spice` passes as VSS and `tb/loop.sp` as 0.
+The ports are unchanged. The netlist holds 795 devices.
+
+`make tourcheck` also traces the diode. It takes every 7 um gate on VBP with a side on the source
+of a 1 um cascode whose drain is VBP, places it by the switch grid, and fails unless exactly the
+positions of `design/diode.txt` hold one each, on one shared source net with four cascodes.
 
 ## Results
 
