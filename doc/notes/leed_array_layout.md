@@ -46,20 +46,20 @@ along the top of every position.
 The fifth unit fits in the 24 um pitch, so the pitch and the area stay as they were. Its row
 is at 8.6 um, one 2.4 um step below the cell units at 11.0 to 18.2 um, in a band that held no
 device before. Below it the switch tracks end at 6.3 um on met2. A unit above the cell units
-would fit under the VBP and VCASP met2 rows at 21.5 to 23.1 um, but its drain row would then have
-to squeeze between those rows and the next position's shield, so the free band below was taken.
-The fifth unit's drain
-strap ends under a met2 diode row at 8.25 to 8.65 um, which runs through every position of the
-grid. A diode unit has a via1 onto that row, and the source bar of a cell stops at 10.5 um
-above it. The VBP riser of every tour position now starts at 9.2 um so that it reaches the
-fifth unit's gate. The diode units sit at least one pitch from the well edge, where the corner
-pieces had their left units 1.6 um from it.
+would fit under the VBP and VCASP met2 rows at 21.5 to 23.1 um, but its drain row would then
+have to squeeze between those rows and the next position's shield, so the free band below was
+taken. The fifth unit's drain strap ends under a met2 diode row at 8.25 to 8.65 um, which runs
+through every position of the grid. A diode unit has a via1 onto that row, and the source bar
+of a cell stops at 10.5 um above it. A VDDA met2 row at 6.55 to 6.95 um, tied to the left rail,
+shields the diode row from the switch tracks. The VBP riser of every tour position now starts
+at 9.2 um so that it reaches the fifth unit's gate. The diode units sit at least one pitch from
+the well edge, where the corner pieces had their left units 1.6 um from it.
 
 ## Nets and layers
 
 | Net | Layers | Routing |
 |---|---|---|
-| VDDA | met1, met2 | 1 um rails on every position's left and bottom edges, closed on the right and top, a grid of 24 um mesh, and a 0.8 um met2 shield over each bottom rail |
+| VDDA | met1, met2 | 1 um rails on every position's left and bottom edges, closed on the right and top, a grid of 24 um mesh, a 0.8 um met2 shield over each bottom rail and a 0.4 um met2 shield under each diode row |
 | VSS | met1 on ptap | ring 5 um outside the nwell, ties the substrate only |
 | VBP, VCASP | met2 rows, met3 columns, met4 straps | via2 at every row and column crossing, met4 straps above and below the grid tie all ten columns, pins at the middle of the top straps |
 | sdiode (diode units' drains, internal) | met2 rows, met3 | a met2 row at 8.45 um in every row of the grid, joined by a met3 line at x = 12 um in both ring columns, which feeds the source bar of each corner cascode |
@@ -92,30 +92,65 @@ positions of `design/diode.txt` hold one each, on one shared source net with fou
 
 ## Results
 
-`signoff run signoff/leed_array.toml` in the CI run of commit ff7ef58 printed:
+`signoff run -j 2 signoff/leed_array.toml` on commit 791e6b9 (in this clone, not in CI) ended
+SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | drc | PASS, no violation in the kit's KLayout deck and Magic's full rules |
-| lvs | PASS, 695 devices and 136 ports match |
+| lvs | PASS, 795 devices and 136 ports match |
 | pex | PASS, capacitance only (the default "c") |
-| lock | PASS |
-| spec | PASS, array_dnl 0.087 to 0.196 LSB over the three corners and two seeds |
-| faults | PASS, array_pitch fails drc and array_swapped_cells fails the tour check |
+| lock | N/A, the clone has no `../shared/lock` beside it, so nothing was compared |
+| spec | PASS, array_dnl 0.111 to 0.163 LSB over the three corners and two seeds |
+| faults | PASS, array_pitch fails drc (nwell.2a in KLayout) and array_swapped_cells prints "r5c1 (cell 5): 2 switches with xn on T9" |
 
-The area figure is leed_array.area_um2 = 64262. The capacitances below add up every capacitor
-on the net in `build/extracted/leed_array.spice` (from `signoff extract signoff/leed_array.toml
-leed_array`). Device junctions are not included.
+The whole-DAC fault two_lsb_cell still applies. On a scratch copy of the same commit with it
+applied, the static bench at tt without mismatch read |DNL| 1.009 LSB (`signoff sim
+signoff/leed.toml static --corner tt_27C_1v80 --samples 0`), so spec:dnl fails as it must.
 
-| Net | Wiring C | Largest parts |
-|---|---|---|
-| SUMP | 266 fF | VDDA 115, SUMN 49, VBP 26, VCASP 24 fF |
-| SUMN | 288 fF | VDDA 109, VBP 55, SUMP 49, VSS 25 fF |
-| VBP | 1161 fF | VDDA 715, VCASP 205, VSS 86 fF |
-| VCASP | 745 fF | VDDA 361, VBP 205, VSS 90 fF |
-| T, TB, B, BB | 7 to 27 fF | |
+We ran the whole-DAC static bench at tt with its two mismatch seeds before and after the move
+(`signoff sim signoff/leed.toml static --corner tt_27C_1v80 --samples 2 -j 2`, extracted array,
+the other blocks on the schematic), on commit 8de9e06 and on commit eb47113. The full scale is
+255 LSB of the differential output.
 
-SUMN carries about 22 fF more than SUMP, most of it to VBP (55 against 26 fF). Moving the VBP
+| Figure | Seed 1 before | Seed 1 after | Seed 2 before | Seed 2 after |
+|---|---|---|---|---|
+| VBP at TRIM 16 | 0.6525 V | 0.6537 V | 0.6516 V | 0.6512 V |
+| VBP at TRIM 31 | 0.6324 V | 0.6335 V | 0.6311 V | 0.6308 V |
+| LSB | 8.059 mV | 8.026 mV | 8.162 mV | 8.177 mV |
+| full scale | 2.055 V | 2.047 V | 2.081 V | 2.085 V |
+| \|INL\| | 0.324 LSB | 0.217 LSB | 0.278 LSB | 0.239 LSB |
+| \|DNL\| | 0.132 LSB | 0.160 LSB | 0.116 LSB | 0.117 LSB |
+
+The bench holds no gradient, so the move changes the full scale only through the diode's
+mismatch draw. The 16 diode units are new devices with their own draws, and their mean spreads
+by about 0.55 % (2.2 % for one unit, over the square root of 16), so full-scale moves of -0.40 %
+and +0.18 % are what we expected. INL and DNL move although the cells keep their draws. The
+likely cause is that the bench reads each code 250 ns after its step, while VBP still recovers
+from the kick of the switch lines, which the new layout balances better (at most 0.07 fF of T
+to TB imbalance to VBP and sdiode against 0.17 fF before). We did not run the bench without
+mismatch to separate the two.
+
+The area figure is leed_array.area_um2 = 64262, 254 x 253 um as before, because the fifth unit
+fits in the pitch. The capacitances below add up every capacitor on the net in
+`build/extracted/leed_array.spice` (from `signoff extract signoff/leed_array.toml leed_array` on
+commit eb47113, whose layout 791e6b9 keeps). Device junctions are not included. The figures
+before the diode moved are from the extraction that the static bench made on commit 8de9e06.
+
+| Net | Wiring C | Largest parts | Before |
+|---|---|---|---|
+| SUMP | 271 fF | VDDA 114, SUMN 49, VBP 27, VCASP 24 fF | 266 fF |
+| SUMN | 300 fF | VDDA 114, VBP 56, SUMP 49, VSS 25 fF | 288 fF |
+| VBP | 1220 fF | VDDA 750, VCASP 205, VSS 78, SUMN 56 fF | 1161 fF |
+| VCASP | 759 fF | VDDA 366, VBP 205, VSS 84 fF | 745 fF |
+| sdiode | 356 fF | VDDA 254, VBP 35, VSS 20, VCASP 17 fF | |
+| T, TB, B, BB | 8 to 27 fF | | 7 to 27 fF |
+
+No switch line's T and TB differ by more than 0.07 fF in what they carry to VBP and sdiode
+together (0.17 fF before), so a switching pair leaves the diode nearly alone.
+
+SUMN carries about 29 fF more than SUMP (22 fF before the diode moved), most of it to VBP (56
+against 27 fF). Moving the VBP
 riser from x = 5.5 um to 8.2 um, away from the SUMN branches, left it unchanged. Swapping the
 leaf heights (SUMP at 8.3 um, SUMN at 12.2 um) gave 285 and 273 fF with 61 fF between the two,
 so the drawn version was kept. These replace the wire loads of
@@ -153,3 +188,18 @@ A scratch copy of the script with one unary position moved 0.5 um off the pitch 
   12.6 fF each to VCASP in total, a step moves VCASP by 0.3 mV in a scratch step test of the
   array alone at ss, and the same array run reads 0.016 LSB (`signoff sim
   signoff/leed_array.toml array --corner ss_m40C_1v70 --samples 0`).
+- The first drawing with the diode units in the array passed drc and lvs, but its diode row ran
+  3 um above the highest switch track. The TB lines of column 4 sit on that track and run left
+  under three positions, and each carried 1.8 fF to the diode row against 0.2 fF for its T line.
+  Each switching then kicked VBP through the diode's cascodes, and the model's cells run at tt
+  without mismatch read every column-4 cell at 797 nA against 835 nA elsewhere, which put the
+  model 0.203 LSB from the transistors against the 0.2 LSB row (`signoff sim signoff/leed.toml
+  model --corner tt_27C_1v80 --samples 2 -j 2`, commit d69ece1). A VDDA met2 shield between the
+  tracks and the diode row brings both lines to 0.15 fF, and the same run then gives 0.009 LSB.
+- Adding the fifth unit changed a context line of `tests/faults/two_lsb_cell.patch`, which then
+  no longer applied. The three layout patches were written again on the new script with the same
+  slips.
+- In the tour check's own test layout the first diode units and their lines sat on the height
+  of the synthetic switch tracks and shorted them. The test units now stand left of the switches,
+  with their lines above the tracks.
+

@@ -46,6 +46,12 @@ over the raster order's. `sfdr_dbc` is the tour order's worst SFDR over θ for a
 of 409 cycles in 4096 samples at 10 MS/s (0.9985 MHz), coherent so that no window is needed.
 The spectrum is static, from the code sequence through the modelled transfer, without settling.
 
+The VBP diode sets VBP so that its units carry IBP. A gradient that moves the diode's units by
+g_ref, their mean, and cell k by g_k therefore scales cell k by (1 + g_k)/(1 + g_ref), and the
+full scale by the weighted mean of that ratio. `fs_gradient_pct` is the largest |shift| over θ
+under the same gradients, with the diode units at the places of `design/diode.txt` on the
+cells' scale. The unary cells weigh 4 LSB and the binary slot 3 LSB.
+
 The output noise is
 
 v_n² = Σ_b ∫ |Z(f)|² S_b(f) df + v_OTA²,
@@ -83,6 +89,32 @@ figures of the other corners and of the second seed are in the README. Without m
 model and the transistors still differ by 0.022 to 0.024 LSB at the three corners, so most of
 the difference is systematic and not the model's reading of the seed.
 
+### Full scale under the gradients
+
+`fs_gradient_pct` is geometry alone, so it is the same at every corner and seed. With the 16
+diode units at their drawn places the model bench (`signoff sim signoff/leed.toml model --corner
+tt_27C_1v80 --samples 2 -j 2` on commit eb47113, extracted array) printed 0.0046 %, worst
+at θ = 0. The diode's units see exactly the mean of the quadratic part and none of the linear
+part, so what is left is the binary slot's share, which weighs 3 LSB against the 4 LSB that the
+gradient's mean assumes. With the four diode pieces at the ring corners, as drawn before, the
+same function gives 1.214 % (`model.full_scale_gradient` with the corner places, from the
+tests), because the corners sit at 4.5 pitches, where the quadratic part is 1.22 % above the
+cells' mean. That was about 3 LSB at full scale against the row's 0.2 %.
+
+The same run gave:
+
+| Figure | Nominal | Seed 1 | Seed 2 |
+|---|---|---|---|
+| largest per-code INL difference (LSB) | 0.0088 | 0.0089 | 0.0089 |
+| \|INL\|, model and transistors (LSB) | 0.008, 0.006 | 0.220, 0.217 | 0.236, 0.239 |
+| unit current spread, one sigma (%) | 0.07 | 1.09 | 1.13 |
+| output noise, model and transistors (µV rms) | 196.8, 196.8 | 195.2, 195.2 | 196.2, 196.2 |
+
+The per-code difference fell from 0.024 to 0.009 LSB when the array gained the VDDA shield
+under its diode rows (`doc/notes/leed_array_layout.md`). Most of the systematic difference that
+we saw before was then the kick that each switching cell gave VBP through its switch lines,
+which the cells run reads 200 ns after each edge.
+
 ## Failures met
 
 - The first cells run read code 0 200 ns after the summing nodes stepped 50 mV. The held nodes
@@ -91,3 +123,8 @@ the difference is systematic and not the model's reading of the seed.
   drifted over the first six positions. Code 0 is now held 4 µs at the start of each pass, and
   the conductance reads −0.2 to −0.4 nS (about 3 GΩ) with no trend along the positions (a
   scratch run of the cells deck at tt, seed 1).
+- The first model run with the diode units in the array (tt, two seeds) gave a per-code
+  difference of 0.203 LSB without mismatch and 0.205 to 0.209 LSB with it, over the 0.2 LSB
+  row. Column 4 of the cells run read 797 nA against 835 nA elsewhere. The TB lines of that
+  column coupled into the new diode row, and the fix was in the layout (a VDDA shield between
+  the switch tracks and the diode row), after which the difference is 0.009 LSB.
