@@ -14,7 +14,7 @@ GDS := $(LAYOUTS:%=build/layout/%.gds)
 all: build/gen/leed_array.spice $(GDS) $(wildcard flow/logic.mk)
 
 # ARRAY NETLIST
-build/gen/leed_array.spice: design/tour.txt leed/array_netlist.py leed/tour.py
+build/gen/leed_array.spice: design/tour.txt design/diode.txt leed/array_netlist.py leed/tour.py
 	$(PYTHON) -m leed.array_netlist $@
 
 array:
@@ -22,7 +22,7 @@ array:
 
 # LAYOUTS
 # Magic returns 0 even when the script stops on an error, so the rule checks for the GDS.
-build/layout/leed_array.gds: design/tour.txt
+build/layout/leed_array.gds: design/tour.txt design/diode.txt
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
