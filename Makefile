@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: all array layout test pytest tourcheck signoff run crossings mc plots clean
 
 # Every drawn block has a Magic script layout/<block>.tcl that writes build/layout/<block>.gds.
-LAYOUTS := leed_array
+LAYOUTS := leed_array leed_bias
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 
 all: build/gen/leed_array.spice $(GDS) $(wildcard flow/logic.mk)
