@@ -1,10 +1,9 @@
 # RULES (um)
 set gap 0.4             ;# diffusion gap between neighbours in a row
-set track_pitch 0.56    ;# 0.3 met2 tracks
+set track_pitch 0.5     ;# 0.3 met2 tracks
 set track_width 0.3
 set channel_margin 0.6  ;# from a row's edge to the nearest track centre
-set spine_pitch 0.8     ;# met3 columns on the right, one a net
-set spine_width 0.4
+set spine_width 0.4     ;# met3 columns
 set ring_gap 2.0
 set strip_room 1.0      ;# tap strip at the foot of each channel
 set strip_lift 0.5
@@ -70,11 +69,13 @@ proc item {spec} {
             # the generator centres its cell on diffusion and gate contact together
             set lift [expr {$kind eq "n" ? 0.155 : 0.18}]
             set gate_y [expr {$w + $lift + ($kind eq "n" ? 0.12 : 0.14)}]
-            lappend row_items [list $cell $x [expr {$w / 2.0 + $lift}] [expr {$gate_y + 0.2}]]
             set contact [expr {$l / 2.0 + 0.145}]
+            set tie 0
+            if {$gate eq $source} { set tie -1 } elseif {$gate eq $drain} { set tie 1 }
+            lappend row_items [list $cell $x [expr {$w / 2.0 + $lift}] [expr {$gate_y + 0.2}] $tie $l $w $gate_y]
             lappend pins [list $row_index down $source [expr {$x - $contact}] 0]
             lappend pins [list $row_index down $drain [expr {$x + $contact}] 0]
-            lappend pins [list $row_index up $gate $x $gate_y]
+            if {!$tie} { lappend pins [list $row_index up $gate $x $gate_y] }
             set cursor [expr {$x + $half + $gap}]
         }
         r {
@@ -151,13 +152,6 @@ row {
     {n 1.57 0.5 VBN VBNC sda}
 }
 
-# TRIM CASCODES AND SWITCHES
-set trim_row {ptap {n 0.42 1 trg iref_in tra} {n 0.6 1 mi iref_in tfa}}
-foreach k {0 1 2 3 4} width {0.42 0.42 0.48 0.96 1.92} {
-    lappend trim_row [list n 1 0.15 mi TRIM$k tbs$k] [list n $width 1 tbs$k iref_in tba$k]
-}
-row $trim_row
-
 # TRIM UNITS, 0.5/7
 # Seven rows of seven about the centre unit (bit 0), every unit paired with its point mirror.
 set trim_table {D VSS r tra f tfa 0 tba0 1 tba1 2 tba2 3 tba3 4 tba4 X tra Y tfa}
@@ -173,6 +167,35 @@ set trim_grid {
 foreach letters $trim_grid {
     row [list ptap {*}[units n 0.5 7 trg VSS [list D {*}$letters D] $trim_table]]
 }
+
+# TRIM CASCODES AND SWITCHES, BESIDE THE RESISTORS ABOVE THE UNITS
+set trim_row {{gap 0.6} {n 0.42 1 trg iref_in tra} {n 0.6 1 mi iref_in tfa}}
+foreach k {0 1 2 3 4} width {0.42 0.42 0.48 0.96 1.92} {
+    lappend trim_row [list n 1 0.15 mi TRIM$k tbs$k] [list n $width 1 tbs$k iref_in tba$k]
+}
+
+# RESISTORS, TRIM CASCODES AND SWITCHES
+# Each is a chain of equal segments; LVS merges them back into the schematic's one.
+proc chain {from to count length prefix} {
+    set items {}
+    set node $from
+    for {set k 1} {$k <= $count} {incr k} {
+        set next [expr {$k == $count ? $to : "${prefix}_$k"}]
+        if {$k % 2} {
+            lappend items [list r $length $next $node]
+        } else {
+            lappend items [list r $length $node $next]
+        }
+        set node $next
+    }
+    return $items
+}
+row [list ptap {r 12.5 VSS VSS} \
+         {*}[chain iref_in refg 2 12.5 rref] \
+         {*}[chain mg mi 2 10 rm] \
+         {*}[chain VBNC VBN 10 12 rs] \
+         {*}[chain bc bg 8 12.5 rb] \
+         {r 12.5 VSS VSS} {*}$trim_row]
 
 # REFERENCE, OTA BIAS AND FIXED LEGS, 2/4
 # Point-symmetric 4x7 block; fix_7 and the wider fd_1 take the two middle places.
@@ -198,35 +221,12 @@ set ibp_table {D VSS b bda i ibpa c cpn}
 row [list ptap {*}[units n 4 4 bg VSS {D i b i b c i b i D} $ibp_table] {n 5 1 bg bc bda} {n 2 1 VCASP bc cpn}]
 row [list ptap {*}[units n 4 4 bg VSS {D i b i c D i b i D} $ibp_table] {n 4 1 IBP bc ibpa} {n 4 1 IBP bc ibpa}]
 
-# RESISTORS
-# Each is a chain of equal segments; LVS merges them back into the schematic's one.
-proc chain {from to count length prefix} {
-    set items {}
-    set node $from
-    for {set k 1} {$k <= $count} {incr k} {
-        set next [expr {$k == $count ? $to : "${prefix}_$k"}]
-        if {$k % 2} {
-            lappend items [list r $length $next $node]
-        } else {
-            lappend items [list r $length $node $next]
-        }
-        set node $next
-    }
-    return $items
-}
-row [list ptap {r 12.5 VSS VSS} \
-         {*}[chain iref_in refg 2 12.5 rref] \
-         {*}[chain mg mi 2 10 rm] \
-         {*}[chain VBNC VBN 10 12 rs] \
-         {*}[chain bc bg 8 12.5 rb] \
-         {r 12.5 VSS VSS}]
-
 # PFET MIRROR, 4/2 LVT
 set mirror_table {D VDDA m ma s msa b mba}
 row [list ntap {*}[units pl 4 2 mg VDDA {D m s m m m b m D} $mirror_table] \
          {pl 5 0.5 mg mi ma} {pl 5 0.5 mg mi ma} {pl 2 0.5 VBNC mi msa} {pl 2 0.5 bc mi mba}] n
 
-# TRIM TURN, VCASP STACK AND IREF SWITCH
+# TRIM TURN, VCASP STACK, IREF SWITCH AND PFET POWER-DOWN EDGE
 row {
     ntap
     {pl 1 4 VDDA VDDA VDDA}
@@ -239,42 +239,19 @@ row {
     {pl 0.42 4 cpa VCASP VDDA}
     {pl 2 1 VCASP VCASP cpa}
     {pl 2 0.5 iref_in OFF IREF}
-} n
-
-# POWER-DOWN EDGE, PFET_01V8
-row {
-    ntap
+    {gap 1.0}
     {p 0.42 0.5 OFF EN VDDA}
     {p 0.42 0.5 ENA OFF VDDA}
     {p 0.42 0.5 mg ENA VDDA}
     {p 1 0.5 IBP ENA VDDA}
     {p 0.42 0.5 VCASP ENA VDDA}
 } n
-set pfet_rows 3
+
+set pfet_rows 2
 
 # NETS
-# A net that reaches more than one half channel, or a port, runs to its own met3 column.
 set ports {VDDA VSS IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBP VCASP VBN VBNC IBO OFF ENA}
 set count [llength $rows]
-array set halves {}
-foreach pin $pins {
-    lassign $pin index side net x
-    set channel [expr {$side eq "down" ? $index : $index + 1}]
-    set half [expr {$side eq "down" ? "sd" : "g"}]
-    lappend halves($net) "$channel $half"
-}
-set width 0.0
-foreach entry $rows { set width [expr {max($width, [lindex $entry 1])}] }
-set spine_x [expr {$width + 1.0}]
-set column {}
-foreach net [lsort [array names halves]] {
-    if {[lsearch $ports $net] >= 0 || [llength [lsort -unique $halves($net)]] > 1} {
-        dict set column $net [expr {$spine_x + [dict size $column] * $spine_pitch}]
-    }
-}
-
-# TRACKS
-# Left-edge packing of each half channel's nets onto levels.
 array set span {}
 foreach pin $pins {
     lassign $pin index side net x
@@ -285,6 +262,74 @@ foreach pin $pins {
     lassign $span($key) low high
     set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
+array set halves {}
+foreach key [array names span] {
+    lassign [split $key ,] channel half net
+    lappend halves($net) [list $channel {*}$span($key)]
+}
+
+# COLUMNS
+# A net in more than one half channel, and every port, gets a met3 column at the pin position
+# that needs the least track. Columns of nets that share channels keep 0.8 um apart, and port
+# columns 1.2 um, because each port rises on met4 from its column's top to the pin row.
+set row_width 0.0
+foreach entry $rows { set row_width [expr {max($row_width, [lindex $entry 1])}] }
+set column {}
+set placed_columns {}
+set order {}
+foreach net [array names halves] {
+    if {[llength $halves($net)] > 1 || [lsearch $ports $net] >= 0} {
+        lappend order [list $net [llength $halves($net)]]
+    }
+}
+foreach entry [lsort -integer -decreasing -index 1 $order] {
+    set net [lindex $entry 0]
+    set port [expr {[lsearch $ports $net] >= 0}]
+    set channels [lsort -integer [lmap half $halves($net) { lindex $half 0 }]]
+    set first [expr {$net eq "VSS" ? -1 : [lindex $channels 0]}]
+    set last [expr {[lindex $channels end] + $port}]
+    set candidates {}
+    foreach half $halves($net) {
+        foreach x [lrange $half 1 2] {
+            for {set k -6} {$k <= 6} {incr k} { lappend candidates [expr {$x + 0.8 * $k}] }
+        }
+    }
+    for {set x 0.6} {$x < $row_width} {set x [expr {$x + 0.4}]} { lappend candidates $x }
+    set best {}
+    foreach x $candidates {
+        if {$x < 0.5} continue
+        set clear 1
+        foreach other $placed_columns {
+            lassign $other x2 first2 last2 port2
+            set apart [expr {abs($x - $x2)}]
+            if {($apart < 0.8 && $first <= $last2 && $first2 <= $last) || ($port && $port2 && $apart < 1.2)} {
+                set clear 0
+                break
+            }
+        }
+        if {!$clear} continue
+        set cost 0.0
+        foreach half $halves($net) {
+            lassign $half channel low high
+            set cost [expr {$cost + max(0, $low - $x) + max(0, $x - $high)}]
+        }
+        if {$best eq "" || $cost < [lindex $best 1]} { set best [list $x $cost] }
+    }
+    if {$best eq ""} { error "no room for the column of $net" }
+    dict set column $net [lindex $best 0]
+    lappend placed_columns [list [lindex $best 0] $first $last $port]
+}
+
+# TRACKS
+# Left-edge packing of each half channel's nets onto levels.
+foreach key [array names span] {
+    set net [lindex [split $key ,] 2]
+    if {[dict exists $column $net]} {
+        lassign $span($key) low high
+        set x [dict get $column $net]
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
 array set level {}
 array set levels {}
 for {set channel 0} {$channel <= $count} {incr channel} {
@@ -293,7 +338,6 @@ for {set channel 0} {$channel <= $count} {incr channel} {
         foreach key [array names span "$channel,$half,*"] {
             set net [lindex [split $key ,] 2]
             lassign $span($key) low high
-            if {[dict exists $column $net]} { set high [dict get $column $net] }
             lappend intervals [list $net [expr {$low - 0.3}] [expr {$high + 0.3}]]
         }
         set ends {}
@@ -309,6 +353,8 @@ for {set channel 0} {$channel <= $count} {incr channel} {
         set levels($channel,$half) [llength $ends]
     }
 }
+set width $row_width
+dict for {net x} $column { set width [expr {max($width, $x + 0.5)}] }
 
 # ROW HEIGHTS
 set base {}
@@ -346,6 +392,13 @@ for {set index 0} {$index < $count} {incr index} {
             rect metal1 [expr {$x - 0.145}] [expr {$y0 + 0.1}] [expr {$x + 0.145}] [expr {$y0 + 0.8}]
         } else {
             place $cell $x [expr {$y0 + $lift}]
+            # a gate on its own source or drain is tied round the corner on met1
+            lassign [lrange $placed 4 7] tie l w gate_y
+            if {$tie ne "" && $tie != 0} {
+                set inner [expr {$x + $tie * ($l / 2.0 - 0.1)}]
+                set outer [expr {$x + $tie * ($l / 2.0 + 0.26)}]
+                rect metal1 [expr {min($inner, $outer)}] [expr {$y0 + $w - 0.2}] [expr {max($inner, $outer)}] [expr {$y0 + $gate_y + 0.115}]
+            }
         }
     }
 }
@@ -392,25 +445,35 @@ foreach key [array names span] {
     lassign [split $key ,] channel half net
     lassign $span($key) low high
     set y [track_y $channel $half $net]
+    rect metal2 [expr {$low - 0.2}] [expr {$y - $track_width / 2.0}] [expr {$high + 0.2}] [expr {$y + $track_width / 2.0}]
     if {[dict exists $column $net]} {
-        set high [dict get $column $net]
-        square metal2 $high $y 0.2
-        square via2 $high $y 0.14
+        set x [dict get $column $net]
+        square metal2 $x $y 0.2
+        square via2 $x $y 0.14
         lappend reach($net) $y
     }
-    rect metal2 [expr {$low - 0.2}] [expr {$y - $track_width / 2.0}] [expr {$high + 0.2}] [expr {$y + $track_width / 2.0}]
 }
 
-# SPINE AND RING
+# COLUMNS AND RING
 set low [expr {-$ring_gap - 1.0}]
-set right [expr {$spine_x + [dict size $column] * $spine_pitch + $ring_gap}]
+set right [expr {$width + $ring_gap}]
 set high [expr {$top + $ring_gap}]
-set pin_y [expr {$high + 1.0 + 1.0}]
+set pin_y [expr {$high + 2.0}]
 dict for {net x} $column {
     set ys [lsort -real $reach($net)]
-    set y1 [lindex $ys 0]
-    set y2 [expr {[lsearch $ports $net] >= 0 ? $pin_y : [lindex $ys end]}]
-    if {$net eq "VSS"} { set y1 [expr {$low + 0.5}] }
+    # pads of one net on neighbouring levels are merged
+    foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
+        if {$b - $a < 0.7} { rect metal2 [expr {$x - 0.2}] $a [expr {$x + 0.2}] $b }
+    }
+    set y1 [expr {$net eq "VSS" ? $low + 0.5 : [lindex $ys 0]}]
+    set y2 [lindex $ys end]
+    if {[lsearch $ports $net] >= 0} {
+        # met4 from the column's top to the pin row
+        set y2 [expr {$y2 + 0.6}]
+        square metal3 $x $y2 0.2
+        square via3 $x $y2 0.16
+        rect metal4 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$pin_y + 0.2}]
+    }
     rect metal3 [expr {$x - $spine_width / 2.0}] [expr {$y1 - 0.2}] [expr {$x + $spine_width / 2.0}] [expr {$y2 + 0.2}]
 }
 
@@ -433,13 +496,13 @@ square via1 [expr {$x - 0.7}] $y 0.13
 rect metal2 [expr {$x - 1.0}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 
 # PORTS
-# Labelled in the schematic's order on the top ends of their columns.
+# Labelled in the schematic's order on met4 above the ring.
 set index 1
 foreach net $ports {
     set x [dict get $column $net]
-    box [um [expr {$x - $spine_width / 2.0}]] [um [expr {$pin_y - 0.6}]] [um [expr {$x + $spine_width / 2.0}]] [um [expr {$pin_y + 0.2}]]
-    paint metal3
-    label $net center metal3
+    box [um [expr {$x - 0.2}]] [um [expr {$pin_y - 0.6}]] [um [expr {$x + 0.2}]] [um [expr {$pin_y + 0.2}]]
+    paint metal4
+    label $net center metal4
     port make $index
     incr index
 }
