@@ -2,10 +2,10 @@
 set gap 0.4             ;# diffusion gap between neighbours in a row
 set track_pitch 0.5     ;# 0.3 met2 tracks
 set track_width 0.3
-set channel_margin 0.6  ;# from a row's edge to the nearest track centre
+set channel_margin 0.5  ;# from a row's edge to the nearest track centre
 set spine_width 0.4     ;# met3 columns
 set ring_gap 2.0
-set strip_room 1.0      ;# tap strip at the foot of each channel
+set strip_room 0.3      ;# tap strip at the foot of each channel, under the lowest tracks
 set strip_lift 0.5
 
 # HELPERS
@@ -81,11 +81,11 @@ proc item {spec} {
         r {
             lassign $spec kind l top bottom
             set cell [generate sky130_fd_pr__res_high_po_0p35 w 0.35 l $l]
-            set x [expr {$cursor + 0.8}]
+            set x [expr {$cursor + 0.7}]
             lappend row_items [list $cell $x [expr {$l / 2.0 + 2.05}] [expr {$l + 4.4}]]
             lappend pins [list $row_index down $bottom $x 0]
             lappend pins [list $row_index up $top $x [expr {$l + 4.0}]]
-            set cursor [expr {$x + 0.8}]
+            set cursor [expr {$x + 0.7}]
         }
         ptap - ntap {
             set x [expr {$cursor + 0.25}]
@@ -131,7 +131,7 @@ set rows {}
 set pins {}
 set row_index 0
 
-# POWER-DOWN EDGE AND SINK DIODE
+# POWER-DOWN EDGE
 row {
     ptap
     {n 1 0.5 iref_in ENA IREF}
@@ -142,7 +142,11 @@ row {
     {n 0.42 1 bg OFF VSS}
     {n 0.42 1 VBN OFF VSS}
     {n 0.42 1 VBNC OFF VSS}
-    {gap 0.6}
+}
+
+# SINK DIODE, 0.42/8
+row {
+    ptap
     {n 0.42 8 VSS VSS VSS}
     {n 0.42 8 sda VBN VSS}
     {n 0.42 8 sda VBN VSS}
@@ -153,16 +157,18 @@ row {
 }
 
 # TRIM UNITS, 0.5/7
-# Seven rows of seven about the centre unit (bit 0), every unit paired with its point mirror.
+# Nine rows of five about the centre unit (bit 0), every unit paired with its point mirror.
 set trim_table {D VSS r tra f tfa 0 tba0 1 tba1 2 tba2 3 tba3 4 tba4 X tra Y tfa}
 set trim_grid {
-    {D 4 3 r 3 4 D}
-    {4 2 4 f 4 2 4}
-    {3 r 4 X 4 r 3}
-    {D f 1 0 1 f D}
-    {3 r 4 Y 4 r 3}
-    {4 2 4 f 4 2 4}
-    {D 4 3 r 3 4 D}
+    {4 3 r 3 4}
+    {2 4 f 4 2}
+    {4 r X r 4}
+    {3 4 1 4 3}
+    {D f 0 f D}
+    {3 4 1 4 3}
+    {4 r Y r 4}
+    {2 4 f 4 2}
+    {4 3 r 3 4}
 }
 foreach letters $trim_grid {
     row [list ptap {*}[units n 0.5 7 trg VSS [list D {*}$letters D] $trim_table]]
