@@ -3,7 +3,7 @@ set gap 0.4             ;# diffusion gap between neighbours in a row
 set track_pitch 0.5     ;# 0.3 met2 tracks
 set track_width 0.3
 set channel_margin 0.5  ;# from a row's edge to the nearest track centre
-set spine_width 0.4     ;# met3 columns
+set column_width 0.4     ;# met3 columns
 set ring_gap 2.0
 set strip_room 0.3      ;# tap strip at the foot of each channel, under the lowest tracks
 set strip_lift 0.5
@@ -174,14 +174,15 @@ foreach letters $trim_grid {
     row [list ptap {*}[units n 0.5 7 trg VSS [list D {*}$letters D] $trim_table]]
 }
 
-# TRIM CASCODES AND SWITCHES, BESIDE THE RESISTORS ABOVE THE UNITS
+# TRIM CASCODES AND SWITCHES
+# They share the resistor row, right above the trim units.
 set trim_row {{gap 0.6} {n 0.42 1 trg iref_in tra} {n 0.6 1 mi iref_in tfa}}
 foreach k {0 1 2 3 4} width {0.42 0.42 0.48 0.96 1.92} {
     lappend trim_row [list n 1 0.15 mi TRIM$k tbs$k] [list n $width 1 tbs$k iref_in tba$k]
 }
 
-# RESISTORS, TRIM CASCODES AND SWITCHES
-# Each is a chain of equal segments; LVS merges them back into the schematic's one.
+# RESISTORS
+# Each resistor is a chain of equal segments, which LVS merges back into the schematic's one.
 proc chain {from to count length prefix} {
     set items {}
     set node $from
@@ -283,7 +284,7 @@ foreach entry $rows { set row_width [expr {max($row_width, [lindex $entry 1])}] 
 set column {}
 set placed_columns {}
 set order {}
-foreach net [array names halves] {
+foreach net [lsort [array names halves]] {
     if {[llength $halves($net)] > 1 || [lsearch $ports $net] >= 0} {
         lappend order [list $net [llength $halves($net)]]
     }
@@ -341,7 +342,7 @@ array set levels {}
 for {set channel 0} {$channel <= $count} {incr channel} {
     foreach half {g sd} {
         set intervals {}
-        foreach key [array names span "$channel,$half,*"] {
+        foreach key [lsort [array names span "$channel,$half,*"]] {
             set net [lindex [split $key ,] 2]
             lassign $span($key) low high
             lappend intervals [list $net [expr {$low - 0.3}] [expr {$high + 0.3}]]
@@ -480,7 +481,7 @@ dict for {net x} $column {
         square via3 $x $y2 0.16
         rect metal4 [expr {$x - 0.2}] [expr {$y2 - 0.2}] [expr {$x + 0.2}] [expr {$pin_y + 0.2}]
     }
-    rect metal3 [expr {$x - $spine_width / 2.0}] [expr {$y1 - 0.2}] [expr {$x + $spine_width / 2.0}] [expr {$y2 + 0.2}]
+    rect metal3 [expr {$x - $column_width / 2.0}] [expr {$y1 - 0.2}] [expr {$x + $column_width / 2.0}] [expr {$y2 + 0.2}]
 }
 
 # ptap ring around the block, joined to the VSS column at the bottom
