@@ -48,6 +48,15 @@ proc generate {device args} {
     error "generator made no cell for $device"
 }
 
+# Snake legs, fitted to what Magic extracts for a snake of n legs.
+proc leg {length legs} { return [format %.2f [expr {($length + 4.27 - 0.124 * $legs) / $legs}]] }
+
+# The snakes are generated before any transistor, because after one the generator draws a
+# single leg whatever nx is.
+foreach {length legs} {25 2 20 2 120 8 100 8} {
+    generate sky130_fd_pr__res_high_po_0p35 w 0.35 l [leg $length $legs] nx $legs snake 1
+}
+
 # ROW ITEMS
 # Each item adds a device at the row's cursor and records its pins. A pin that points down
 # lands in the upper half of the channel below the row, one that points up in the lower half
@@ -86,6 +95,18 @@ proc item {spec} {
             lappend pins [list $row_index down $bottom $x 0]
             lappend pins [list $row_index up $top $x [expr {$l + 4.0}]]
             set cursor [expr {$x + 0.7}]
+        }
+        snake {
+            # both heads at the foot, li only, so mcon and met1 are added at placement
+            lassign $spec kind l legs from to
+            set cell [generate sky130_fd_pr__res_high_po_0p35 w 0.35 l $l nx $legs snake 1]
+            set half [expr {($legs - 1) * 0.415 + 0.175}]
+            set x [expr {$cursor + $half + 0.5}]
+            set head [expr {($legs - 1) * 0.415}]
+            lappend row_items [list $cell $x [expr {$l / 2.0}] [expr {$l + 0.3}] snake $head]
+            lappend pins [list $row_index down $from [expr {$x - $head}] 0]
+            lappend pins [list $row_index down $to [expr {$x + $head}] 0]
+            set cursor [expr {$x + $half + 0.5}]
         }
         ptap - ntap {
             set x [expr {$cursor + 0.25}]
@@ -182,27 +203,17 @@ foreach k {0 1 2 3 4} width {0.42 0.42 0.48 0.96 1.92} {
 }
 
 # RESISTORS
-# Each resistor is a chain of equal segments, which LVS merges back into the schematic's one.
-proc chain {from to count length prefix} {
-    set items {}
-    set node $from
-    for {set k 1} {$k <= $count} {incr k} {
-        set next [expr {$k == $count ? $to : "${prefix}_$k"}]
-        if {$k % 2} {
-            lappend items [list r $length $next $node]
-        } else {
-            lappend items [list r $length $node $next]
-        }
-        set node $next
-    }
-    return $items
+# Each resistor is one snake from the generator, so it keeps a single pair of heads as in the
+# schematic.
+proc serpentine {length legs from to} {
+    return [list snake [leg $length $legs] $legs $from $to]
 }
-row [list ptap {r 12.5 VSS VSS} \
-         {*}[chain iref_in refg 2 12.5 rref] \
-         {*}[chain mg mi 2 10 rm] \
-         {*}[chain VBNC VBN 10 12 rs] \
-         {*}[chain bc bg 8 12.5 rb] \
-         {r 12.5 VSS VSS} {*}$trim_row]
+row [list ptap {r 11 VSS VSS} \
+         [serpentine 25 2 iref_in refg] \
+         [serpentine 20 2 mg mi] \
+         [serpentine 120 8 VBNC VBN] \
+         [serpentine 100 8 bc bg] \
+         {r 11 VSS VSS} {*}$trim_row]
 
 # REFERENCE, OTA BIAS AND FIXED LEGS, 2/4
 # Point-symmetric 4x7 block; fix_7 and the wider fd_1 take the two middle places.
@@ -401,7 +412,12 @@ for {set index 0} {$index < $count} {incr index} {
             place $cell $x [expr {$y0 + $lift}]
             # a gate on its own source or drain is tied round the corner on met1
             lassign [lrange $placed 4 7] tie l w gate_y
-            if {$tie ne "" && $tie != 0} {
+            if {$tie eq "snake"} {
+                foreach head [list [expr {$x - $l}] [expr {$x + $l}]] {
+                    rect viali [expr {$head - 0.085}] [expr {$y0 + 0.15}] [expr {$head + 0.085}] [expr {$y0 + 2.01}]
+                    rect metal1 [expr {$head - 0.145}] [expr {$y0 + 0.1}] [expr {$head + 0.145}] [expr {$y0 + 2.06}]
+                }
+            } elseif {$tie ne "" && $tie != 0} {
                 set inner [expr {$x + $tie * ($l / 2.0 - 0.1)}]
                 set outer [expr {$x + $tie * ($l / 2.0 + 0.26)}]
                 rect metal1 [expr {min($inner, $outer)}] [expr {$y0 + $w - 0.2}] [expr {max($inner, $outer)}] [expr {$y0 + $gate_y + 0.115}]
