@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: all array layout test pytest tourcheck signoff run crossings mc plots clean
 
 # Every drawn block has a Magic script layout/<block>.tcl that writes build/layout/<block>.gds.
-LAYOUTS := leed_array leed_sink
+LAYOUTS := leed_array leed_bias leed_sink
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 
 all: build/gen/leed_array.spice $(GDS) $(wildcard flow/logic.mk)
@@ -75,7 +75,9 @@ crossings: all
 	long=$$?; \
 	signoff sim signoff/crossings/leed_sink_crossings.toml sink --corner $(CROSSINGS_BLOCKS) --samples 0 -j $(CROSSINGS_CORES) --out build/signoff/crossings.sink; \
 	sink=$$?; \
-	test $$short = 0 -a $$long = 0 -a $$sink = 0
+	signoff sim signoff/crossings/leed_bias_crossings.toml bias --corner $(CROSSINGS_BLOCKS) --samples 2 -j $(CROSSINGS_CORES) --out build/signoff/crossings.bias; \
+	bias=$$?; \
+	test $$short = 0 -a $$long = 0 -a $$sink = 0 -a $$bias = 0
 
 # MISMATCH STATISTICS OF THE STATIC BENCH
 MC_CORNERS := $(TYPICAL),ss_m40C_1v70
