@@ -242,9 +242,10 @@ they are marked W12 to W15 here.
        capacitors, would fail on the ideal elements.
      - medium
      - The estimated wire loads move to a file that only the decks include.
-     - Not built yet: the move comes with the drawn bias and sinks, and the LVS with the
-       assembled macro (``leed_bias``, ``leed_sink`` and ``leed_macro`` in
-       ``signoff/pending``).
+     - The move is built: ``spice/leed.spice`` holds instances alone, and every deck instances
+       ``spice/leed_wires.spice`` on the macro's inner nets (``tests/test_wires.py`` checks
+       that each load lands on a net of the macro). The LVS of the whole macro comes with the
+       assembled macro (``leed_macro`` in ``signoff/pending``).
    * - W15
      - The output pull-downs in ``leed_tia`` and an EN inverter pair with no block would be
        drawn loose and missed by the TIA's extracted phase-margin row.

@@ -215,7 +215,22 @@ direction, against up to 0.76 LSB in raster order.
 ![Drawn unit array](leed_array.png)
 
 The unit array as drawn (`layout/leed_array.tcl`), 254 by 253 µm: 64 positions on a 24 µm pitch in
-tour order inside a dummy ring, with the VBP diode at the ring's corners.
+tour order inside a dummy ring. Every position holds a fifth unit device, which is a VBP diode
+unit in 16 positions whose mean square radius equals that of the 64 and a dummy elsewhere, so the
+reference sees the mean cell under a linear or quadratic gradient.
+
+| Block | Size (µm) | Area (µm²) | Drawing |
+|---|---|---|---|
+| leed_array | 254 × 253 | 64262 | `layout/leed_array.tcl` |
+| leed_bias | 61.8 × 145.4 | 8980 | `layout/leed_bias.tcl` |
+| leed_sink | 99.5 × 38.1 | 3787 | `layout/leed_sink.tcl` |
+
+![Drawn bias](leed_bias.png) ![Drawn sinks](leed_sink.png)
+
+The bias holds each family of equal units (the 2/4 reference and fixed legs, the 0.5/7 trim
+units, the 4/4 IBP units and the pfet mirror) in its own common-centroid block with dummies, and
+the power-down devices along its edges. The sinks interleave the units of both sides in twelve
+rows, with dummies at the row ends and the two cascodes mirrored about the centre line.
 
 ## Plots
 

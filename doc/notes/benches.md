@@ -19,6 +19,13 @@ and trim lines) or 100 Ohm (clock, reset and code) with 1 ns edges, and each out
 | logic | `leed/logic_bench.py` | the self-checking testbench `tb/leed_logic_tb.sv` and the reset test `tb/leed_logic_reset_tb.sv` in Icarus, no corners | `failures`, `unknown_outputs` |
 | flow | `leed/flow.py` | the stock OpenROAD flow on leed_logic at the slow and fast sky130_fd_sc_hd corners (`leed_logic_flow.md`), no corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
 | array | `tb/array.sp` | the extracted leed_array alone, biased by the schematic leed_bias at TRIM 16, its summing nodes held at 0.9 V, one transient holding each code 250 ns (in `signoff/leed_array.toml`) | `inl_lsb`, `dnl_lsb`, `lsb_na` of the differential current |
+| bias | `tb/bias.sp` | the extracted leed_bias alone, IREF 10 uA, EN high, IBP held at VDDA − 1.15 V (VBP of the static bench at tt) and IBO into a pfet diode, operating points at TRIM 16, 0 and 31 changed by `alter` (in `signoff/leed_bias.toml`) | `trim_span_pct`, the smaller reach of IBP down and up against TRIM 16 |
+| sink | `tb/sink.sp` | the extracted leed_sink alone, biased by the schematic leed_bias at TRIM 16, both summing nodes held at 0.9 V, `.noise` of the difference current through 20 kOhm, 10 Hz to 5 MHz (in `signoff/leed_sink.toml`) | `noise_uv` |
+
+The decks that hold leed_analog or leed instance the estimated wire loads of
+`spice/leed_wires.spice` on the macro's inner nets by their flattened names (for example
+`xdac.xcore.VBP`), so the schematic in `spice/leed.spice` holds instances alone. The loads stand
+for the runs between the blocks, which no drawing covers until the macro is assembled.
 
 The static figures come from `leed/measure.py static` on the data that the deck writes, and the
 transient figures from `leed/measure.py tran`. The error of a code is read at the end of its

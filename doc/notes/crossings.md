@@ -115,6 +115,28 @@ common-mode phase margin. The other cells of the table above were not rerun on t
   ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low --samples 0`, on the mended design before it was
   merged, schematic with the extracted array.
 
+## Drawn bias and sinks at the crossings
+
+Each drawn block's own bench ran once at the five crossings on the block as Magic extracts it,
+as `make crossings` now runs them. Both rows hold at every crossing.
+
+| Crossing | bias_trim_span (%), seeds 1, 2, R15 | sink_noise (uV), R14 |
+|---|---|---|
+| limit | >= 20 | <= 212 |
+| ff_125C_1v70 | 22.85, 22.60 | 155.9 |
+| ss_m40C_1v70_rc_low | 22.42, 22.19 | 133.5 |
+| ss_125C_1v90_rc_low | 23.53, 23.01 | 147.9 |
+| ff_125C_1v90_rc_high | 22.41, 22.37 | 160.6 |
+| ff_125C_1v70_rc_high | 22.37, 22.33 | 160.3 |
+
+- R14: `signoff sim signoff/crossings/leed_sink_crossings.toml sink --corner <the five>
+  --samples 0`, on the drawn sinks at c2f5992.
+- R15: `signoff sim signoff/crossings/leed_bias_crossings.toml bias --corner <the five>
+  --samples 2`, on the drawn bias at f02f919.
+
+The whole-DAC benches of R10 to R13 were not rerun with the drawn bias, the drawn sinks and the
+VBP diode inside the array.
+
 ## Results
 
 Runs, from the project's root, with the bias as it was before the mend below:
