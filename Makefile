@@ -24,7 +24,7 @@ array:
 # Magic returns 0 even when the script stops on an error, so the rule checks for the GDS.
 build/layout/leed_array.gds: design/tour.txt design/diode.txt
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1

@@ -35,16 +35,7 @@ set ring_gap 5.0        ;# VSS ptap ring outside the nwell
 set pin_reach 7.0
 
 # HELPERS
-proc um {value} { return [format "%.3fum" $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source layout/shapes.tcl
 
 # via1 to via3 with 0.6 um landing pads on both metals
 proc via {level x y} {
@@ -56,18 +47,6 @@ proc via {level x y} {
     square [lindex $below $index] $x $y 0.3
     square [lindex $above $index] $x $y 0.3
     square [lindex $cut $index] $x $y [lindex $half $index]
-}
-
-proc place {cell x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-    label $name center $layer
-    port make $index
 }
 
 # DEVICES

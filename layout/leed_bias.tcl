@@ -9,21 +9,7 @@ set strip_room 0.3      ;# tap strip at the foot of each channel, under the lowe
 set strip_lift 0.5
 
 # HELPERS
-proc um {value} { return [format "%.3fum" $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place {cell x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-}
+source layout/shapes.tcl
 
 # DEVICES
 # One generated cell for each size, placed by its centre. Gates are contacted on top only.

@@ -33,16 +33,7 @@ set cascode_y 33.07     ;# source strap 0.2 um above the top rail
 set top_y 35.6
 
 # HELPERS
-proc um {value} { return [format "%.3fum" $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source layout/shapes.tcl
 
 # Magic draws a via as its cut with the minimum enclosure, 0.26 um for via1 and 0.28 um for via2.
 proc via1 {x y} {
@@ -55,18 +46,6 @@ proc via2 {x y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
     square metal3 $x $y 0.2
     square via2 $x $y 0.14
-}
-
-proc place {cell x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-    label $name center $layer
-    port make $index
 }
 
 # DEVICES
