@@ -240,7 +240,7 @@ def plot_loop(runs, out):
 
 # GRADIENTS
 
-GRADIENT_COLUMNS = ["angle_deg", "tour_inl_lsb", "raster_inl_lsb", "tour_sfdr_dbc", "raster_sfdr_dbc"]
+GRADIENT_COLUMNS = ["angle_deg", "tour_inl_lsb", "raster_inl_lsb", "tour_sfdr_dbc", "raster_sfdr_dbc", "fs_shift_pct"]
 
 
 def read_gradients(path):

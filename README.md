@@ -41,52 +41,55 @@ voltage, and a 5-bit trim sets the full scale.
 
 ## Results
 
-The figures below come from the CI run of commit 0d3eed8 on 2026-12-23 (`.ci/run`, which calls
-`make test` and so `signoff run` on both configurations), unless a row names another run. Every
-whole-DAC bench simulates the drawn leed_array as Magic extracts it (capacitance only), with the
-other blocks on the schematic and their estimated wire loads, and the logic as the kit's cells.
-Rows with mismatch give the range over the two fixed seeds. The run ended SIGNOFF PASS for both
-`signoff/leed.toml` and `signoff/leed_array.toml`, with every planted fault caught. It took
-75.7 minutes on 8 cores and 240 CPU minutes, with the 8 runs of `make mc` beside it for its
-last 20 minutes. The first run of this issue's design, on 89950ff with up to three other
-simulations beside it, took 53.7 minutes and 176 CPU minutes. Both miss the aim of 30 minutes
-(`ci_time` in `signoff/pending`). `make test` runs at most as many simulations at once as the
-machine has cores, so that no deck runs into its time-out on a 2-core machine, where the CPU
-minutes above come to about 90 to 120 minutes. What is still open stands in `signoff/pending`, which signoff does not judge.
+The whole-DAC figures below come from the CI run of commit af2dcda on 2026-12-24 (`.ci/run`,
+which calls `make test` and so `signoff run` on every configuration), unless a row names another
+run. Every whole-DAC bench simulates the drawn leed_array, leed_bias and leed_sink as Magic
+extracts them (capacitance only), the OTA core and its sense network on the schematic, the
+estimated wire loads between the blocks (`spice/leed_wires.spice`), and the logic as the kit's
+cells. Rows with mismatch give the range over the two fixed seeds. In that run every row of
+`signoff/leed.toml` passed, but the fault `iref_switch` was missed, because its patch changed only
+the bias schematic, which no whole-DAC bench simulates any more (`doc/notes/faults.md`). The
+patch now plants the slip in the drawn bias too, and `two_lsb_cell` moved to the array's own
+configuration. The block rows come from `signoff run` on each block's configuration at 5c3c751,
+whose layouts are the same as at the final commit. CI_TIME_PLACEHOLDER What is still open stands
+in `signoff/pending`, which signoff does not judge.
 
 | Row | Limit | tt 27 °C 1.8 V | ss −40 °C 1.7 V | ff 125 °C 1.9 V |
 |---|---|---|---|---|
-| function, code error (LSB) | ≤ 1 | 0.123 | 0.127 | 0.118 |
-| settling of a full-scale step (ns) | ≤ 80 | 47.9 | 64.3 | 33.2 |
+| function, code error (LSB) | ≤ 1 | 0.061 | 0.064 | 0.058 |
+| settling of a full-scale step (ns) | ≤ 80 | 47.2 | 63.4 | 32.9 |
 | power (mW) | ≤ 4 at tt | 2.45 | | |
-| \|DNL\| (LSB), two seeds | ≤ 0.5 | 0.115 to 0.132 | 0.136 to 0.153 | 0.096 to 0.110 |
-| \|INL\| (LSB), two seeds | ≤ 1.0 | 0.278 to 0.324 | 0.325 to 0.379 | 0.233 to 0.270 |
-| full scale after trim (%) | ±1 | −0.54 | −0.62 | +0.51 |
-| trim range down (%) | ≤ −20 | −23.1 | −23.2 | −23.3 |
-| trim range up (%) | ≥ 20 | +21.7 | +21.8 | +22.1 |
-| full scale untrimmed (%) | printed | +4.0 | +12.5 | −1.0 |
-| full-scale drift from a 27 °C trim (%) | printed | −0.5 | −3.9 | +9.3 |
-| the same with a poly-referenced IREF (%) | printed | +0.7 | −0.5 | +2.5 |
+| \|DNL\| (LSB), two seeds | ≤ 0.5 | 0.110 to 0.120 | 0.128 to 0.141 | 0.093 to 0.099 |
+| \|INL\| (LSB), two seeds | ≤ 1.0 | 0.218 to 0.351 | 0.256 to 0.409 | 0.181 to 0.294 |
+| full scale after trim (%) | ±1 | +0.60 | +0.70 | +0.07 |
+| trim range down (%) | ≤ −20 | −23.3 | −23.3 | −23.7 |
+| trim range up (%) | ≥ 20 | +21.9 | +21.9 | +22.4 |
+| full scale untrimmed (%) | printed | +3.6 | +12.2 | −1.4 |
+| full-scale drift from a 27 °C trim (%) | printed | +0.6 | −2.6 | +8.9 |
+| the same with a poly-referenced IREF (%) | printed | +0.3 | −0.8 | +2.1 |
 | phase margin (°) | ≥ 55 | 72.7 | 80.6 | 64.4 |
-| common-mode phase margin (°) | ≥ 45 | 64.0 | 64.5 | 60.4 |
-| start-up common-mode error (mV) | ≤ 20 | 0.50 | 0.03 | 1.06 |
-| start-up full scale (V) | 1.70 to 2.55 | 2.121 | 2.294 | 2.021 |
-| start-up with IREF and VCM late (mV), own row | ≤ 20 | 0.50 | 0.03 | 1.06 |
-| full scale within 0.5 LSB after the supply ramp starts (µs) | printed | 5.93 | 6.13 | 5.64 |
-| full scale within 0.5 LSB after IREF arrives late (µs) | printed | 5.64 | 5.72 | 5.46 |
-| VBP within 2 mV after IREF arrives (µs) | printed | 4.60 | 4.71 | 4.42 |
-| output noise, 10 Hz to 5 MHz (µV rms), an estimate from .noise | ≤ 300 | 196.8 | 200.9 | 197.7 |
-| output common mode − VCM at codes 0, 128, 255 (mV), own row, two seeds | ≤ 20 | 1.8 to 4.9 | 1.3 to 5.8 | 2.3 to 4.1 |
-| VBP at TRIM 31 (V), own row, two seeds | ≥ 0.35 | 0.631 to 0.632 | 0.430 to 0.431 | 0.874 to 0.875 |
-| cascode gate at TRIM 31 (V), own row, two seeds | ≥ 0.25 | 0.720 to 0.730 | 0.489 to 0.499 | 0.962 to 0.971 |
-| idle current, EN low, into VDDA, VDDD and IREF (µA), own row | ≤ 1 at tt | 0.0759 | 0.052, printed | 20.8, printed |
-| wake-up from EN rising, TRIM 16 and 0 (µs), own row | ≤ 10 | 5.70, 6.82 | 5.81, 6.99 | 5.49, 6.54 |
-| output common mode after wake-up (mV), own row | ≤ 20 | 0.49 | 0.001 | 1.06 |
-| \|DNL\| of the extracted array alone (LSB), two seeds | ≤ 0.5 | 0.103 to 0.109 | 0.121 to 0.127 | 0.085 to 0.091 |
-| model against transistor INL, per code (LSB), two seeds | ≤ 0.2 at tt | 0.024, 0.024 | | |
+| common-mode phase margin (°) | ≥ 45 | 64.1 | 64.7 | 60.4 |
+| start-up common-mode error (mV) | ≤ 20 | 0.50 | 0.02 | 1.06 |
+| start-up full scale (V) | 1.70 to 2.55 | 2.115 | 2.289 | 2.012 |
+| start-up with IREF and VCM late (mV), own row | ≤ 20 | 0.50 | 0.02 | 1.06 |
+| full scale within 0.5 LSB after the supply ramp starts (µs) | printed | 5.98 | 6.18 | 5.69 |
+| full scale within 0.5 LSB after IREF arrives late (µs) | printed | 5.71 | 5.79 | 5.53 |
+| VBP within 2 mV after IREF arrives (µs) | printed | 4.67 | 4.78 | 4.49 |
+| output noise, 10 Hz to 5 MHz (µV rms), an estimate from .noise | ≤ 300 | 196.0 | 200.2 | 196.9 |
+| output common mode − VCM at codes 0, 128, 255 (mV), own row, two seeds | ≤ 20 | 1.8 to 5.8 | 2.6 to 6.9 | 1.2 to 5.0 |
+| VBP at TRIM 31 (V), own row, two seeds | ≥ 0.35 | 0.628 to 0.636 | 0.427 to 0.435 | 0.871 to 0.879 |
+| cascode gate at TRIM 31 (V), own row, two seeds | ≥ 0.25 | 0.708 to 0.740 | 0.475 to 0.510 | 0.951 to 0.981 |
+| idle current, EN low, into VDDA, VDDD and IREF (µA), own row | ≤ 1 at tt | 0.0766 | 0.049, printed | 20.8, printed |
+| wake-up from EN rising, TRIM 16 and 0 (µs), own row | ≤ 10 | 5.81, 6.93 | 5.92, 7.08 | 5.60, 6.65 |
+| output common mode after wake-up (mV), own row | ≤ 20 | 0.49 | 0.003 | 1.06 |
+| \|DNL\| of the extracted array alone (LSB), two seeds | ≤ 0.5 | 0.133 to 0.139 | 0.155 to 0.163 | 0.111 to 0.116 |
+| trim span of the extracted bias alone (%), two seeds | ≥ 20 | 22.20 to 22.29 | 22.20 to 22.28 | 22.59 to 22.85 |
+| noise of the extracted sinks alone through 20 kOhm (µV rms) | ≤ 212 | 144.4 | 136.9 | 156.3 |
+| model against transistor INL, per code (LSB), two seeds | ≤ 0.2 at tt | 0.0091, 0.0087 | | |
+| model: full-scale shift under gradients, reference where drawn (%), own row | ≤ 0.2 | 0.0046 | 0.0046 | 0.0046 |
 | model: SFDR of a 0.9985 MHz tone under gradients (dBc), stretch | ≥ 60 | 62.90 | 62.90 | 62.90 |
 | model: tour over raster worst \|INL\| under gradients, stretch | ≤ 0.25 | 0.303, missed | 0.303, missed | 0.303, missed |
-| model: output noise beside the transistor `.noise` (µV rms) | printed | 196.8, 196.8 | 200.9, 200.9 | 197.7, 197.7 |
+| model: output noise beside the transistor `.noise` (µV rms) | printed | 196.0, 196.0 | 200.1, 200.2 | 196.9, 196.9 |
 | logic testbench mismatches, unknown outputs after reset (RTL) | 0, 0 | 0, 0 | | |
 | logic setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 76.3, 0.31 | | |
 | logic detailed-route violations | 0 | 0 | | |
@@ -96,6 +99,32 @@ off-state leakage of the OTA's lvt output loads with their gates at VDDA, about 
 125 °C (`doc/notes/crossings.md`). Only the typical corner budgets it. The idle current at tt fell
 from 0.122 µA in the first CI run of this design's power-down (89950ff) to 0.076 µA with the
 spread mend, which was not traced.
+
+### What drawing the bias and the sinks, and the reference inside the array, moved
+
+The last CI run with the bias and the sinks on the schematic and the VBP diode at the ring's
+corners is that of 0d3eed8. Since then the bias and the sinks are drawn and simulated as
+extracted, the diode units sit inside the array (16 of its 64 positions, with a dummy fifth unit
+in the rest), and the array gained a VDDA met2 shield between the switch tracks and the diode
+row (`doc/notes/leed_array_layout.md`). All of it went in together, so the shares are not
+separated:
+
+| Row | 0d3eed8, tt / ss / ff | af2dcda, tt / ss / ff | Cause of the change |
+|---|---|---|---|
+| function, code error (LSB) | 0.123 / 0.127 / 0.118 | 0.061 / 0.064 / 0.058 | the shield, which takes the switch lines' kick off the diode row and VBP |
+| settling (ns) | 47.9 / 64.3 / 33.2 | 47.2 / 63.4 / 32.9 | not traced |
+| model against transistor INL (LSB) | 0.024 | 0.009 | the same kick, which the model does not carry |
+| wake-up, TRIM 0 (µs) | 6.82 / 6.99 / 6.54 | 6.93 / 7.08 / 6.65 | about 60 fF more on VBP and 356 fF on the diode units' drain net |
+| full scale untrimmed (%) | +4.0 / +12.5 / −1.0 | +3.6 / +12.2 / −1.4 | new mismatch draws of the diode units and the drawn bias |
+| trim range up (%) | +21.7 / +21.8 / +22.1 | +21.9 / +21.9 / +22.4 | the split devices of the drawn bias (`doc/notes/leed_bias.md`) |
+| phase margin (°) | 72.7 / 80.6 / 64.4 | 72.7 / 80.6 / 64.4 | none |
+| common-mode phase margin (°) | 64.0 / 64.5 / 60.4 | 64.1 / 64.7 / 60.4 | none to speak of |
+| noise (µV rms) | 196.8 / 200.9 / 197.7 | 196.0 / 200.2 / 196.9 | not traced |
+
+The rows with seeds (INL, DNL, output common mode, VBP and VCASP at TRIM 31) take new draws on
+the new and split devices, so the two seeds are other parts than in 0d3eed8 and are not compared
+here. The model places the reference where it is drawn and gives a full-scale shift under the
+gradients of 0.0046 %, against 1.214 % for the old corner pieces (`doc/notes/model.md`).
 
 ### What the power-down devices and the common-mode mends cost
 
@@ -108,13 +137,13 @@ No margin of the specification was given away:
 | Row | b6f1e84, tt / ss / ff | 0d3eed8, tt / ss / ff | Cause of the change |
 |---|---|---|---|
 | settling (ns) | 47.9 / 64.0 / 33.2 | 47.9 / 64.3 / 33.2 | the pull-downs (about 2 fF beside 2 pF) and the mends, not separated |
-| full scale after trim (%) | −0.55 / −0.63 / +0.51 | −0.54 / −0.62 / +0.51 | the IREF switch in the reference path, the only change there |
+| full scale after trim (%) | ±1 | +0.60 | +0.70 | +0.07 |
 | power at tt (mW) | 2.42 | 2.45 | the follower of the first mend (11 µA, 20 µW); the rest not traced |
-| phase margin (°) | 71.7 / 78.9 / 63.8 | 72.7 / 80.6 / 64.4 | the first mend and the pull-downs, not separated |
-| common-mode phase margin (°) | 58.8 / 63.8 / 51.5 | 64.0 / 64.5 / 60.4 | both mends; the second lowered ss by 2.8° against the first alone |
+| phase margin (°) | ≥ 55 | 72.7 | 80.6 | 64.4 |
+| common-mode phase margin (°) | ≥ 45 | 64.1 | 64.7 | 60.4 |
 | noise (µV rms) | 196.8 / 200.9 / 197.6 | 196.8 / 200.9 / 197.7 | none |
-| start-up common-mode error (mV) | 0.3 / 6.3 / 5.5 | 0.50 / 0.03 / 1.06 | the mends |
-| start-up full scale (V) | 2.122 / 2.295 / 2.022 | 2.121 / 2.294 / 2.021 | the IREF switch, as for the trimmed full scale |
+| start-up common-mode error (mV) | ≤ 20 | 0.50 | 0.02 | 1.06 |
+| start-up full scale (V) | 1.70 to 2.55 | 2.115 | 2.289 | 2.012 |
 
 Settling at ss gave up 0.3 ns of its 16 ns of margin, and the trimmed full scale moved by a
 hundredth of a percent. The common-mode phase margin at ss fell from 67.3° with the first mend
@@ -128,18 +157,19 @@ The model rows come from `leed/model.py` fed by block runs of the same netlist a
 The logic rows have no transistor corner: the testbenches run the RTL in Icarus, and the flow
 times the routed logic at the kit's slow and fast Liberty corners (`doc/notes/leed_logic_flow.md`).
 The datasheet is `doc/datasheet.md`. The benches that make each figure are in
-`doc/notes/benches.md`. The array row is `signoff/leed_array.toml`, whose drawn array also
-passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and
-whose two layout faults are caught. The static bench also prints the operating point at full
-scale. At tt with seed 1 it gives an LSB of 8.06 mV at TRIM 16, VBP 0.653 V and 0.391 V across
-each unit device. The powerup bench reads its outputs from 6.94 µs because the full scale needs
-up to 6.1 µs from the start of the supply ramp to settle within 0.5 LSB, as the table shows.
+`doc/notes/benches.md`. The array, bias and sink rows are `signoff/leed_array.toml`, `signoff/leed_bias.toml` and
+`signoff/leed_sink.toml`, whose drawn blocks also pass DRC (the kit's KLayout deck and Magic's
+full rules) and LVS. The array's three layout faults are caught. The static bench also prints the operating point at full
+scale. A run of it at tt without mismatch on 5c3c751 (`signoff sim signoff/leed.toml static --corner
+tt_27C_1v80 --samples 0`) gives an LSB of 8.30 mV at TRIM 16, VBP 0.650 V and 0.402 V
+across each unit device. The powerup bench reads its outputs from 6.94 µs because the full scale needs
+up to 6.2 µs from the start of the supply ramp to settle within 0.5 LSB, as the table shows.
 
 Runs outside CI complete the picture, with the extracted array. `make crossings` ran the short
 benches at five more combinations of supply, temperature and passives, and the long ones at two
 of them, on the design before the common-mode spread mend (runs R10 to R12 in
 `doc/notes/crossings.md`), and the loop bench again on the mend at the two crossings with the
-least common-mode phase margin (R13: 55.6° and 58.7°). `make mc` ran the static bench over 100 seeds at tt and ss on the current design (`doc/mc/summary.md`): no seed missed a row, and the output common-mode error had a mean + 3 sigma of 8.5 mV at ss and 7.8 mV at tt (worst 8.1 and 7.1 mV), against 18.4 and 15.6 mV before the spread mend. The worst INL was 0.68 LSB and the worst DNL 0.22 LSB. The open points are in
+least common-mode phase margin (R13: 55.6° and 58.7°). `make mc` ran the static bench over 100 seeds at tt and ss on the current design (`doc/mc/summary.md`): no seed missed a row, and the output common-mode error had a mean + 3 sigma of 8.5 mV at ss and 7.8 mV at tt (worst 8.1 and 7.1 mV), against 18.4 and 15.6 mV before the spread mend. The worst INL was 0.68 LSB and the worst DNL 0.22 LSB. Neither `make mc` nor the whole-DAC crossings were rerun with the drawn bias, the drawn sinks and the reference inside the array; the bias and sink benches ran on their extracted blocks at five crossings and met their rows there (R14 and R15). The open points are in
 `signoff/pending`.
 
 ## Pins
@@ -169,12 +199,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 
 | Command | What it does |
 |---|---|
-| `make all` | writes the array netlist from the tour table, draws the array in Magic (`make layout`) and synthesises the logic to kit cells |
+| `make all` | writes the array netlist from the tour and diode tables, draws the array, the bias and the sinks in Magic (`make layout`) and synthesises the logic to kit cells |
 | `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
 | `make run` | simulates the whole DAC at the typical corner and prints every figure |
 | `make plots` | redraws the datasheet's plots in `doc/plots/` from the last `signoff run signoff/leed.toml` (`PLOT_PYTHON` names a Python with matplotlib) |
 | `make flow` | places and routes leed_logic with the stock OpenROAD flow in `build/flow` and prints its slack and routing figures (`doc/notes/leed_logic_flow.md`) |
-| `make crossings` | runs the short benches at the crossings of supply, temperature and passives, and powerup, tran, powerdown and wakeup at two of them (outside CI, `doc/notes/crossings.md`) |
+| `make crossings` | runs the short benches at the crossings of supply, temperature and passives, powerup, tran, powerdown and wakeup at two of them, and the bias and sink benches on the drawn blocks at five (outside CI, `doc/notes/crossings.md`) |
 | `make mc` | runs the static bench with 100 fixed seeds at tt_27C_1v80 and ss_m40C_1v70 and writes `doc/mc/static_mc.csv` and `doc/mc/summary.md` (outside CI; `MC_WORKERS` sets the cores, 8 by default) |
 
 `.ci/run` installs what the checks use and calls `make test`.
@@ -183,16 +213,16 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file (`leed_bias`, `leed_array`, `leed_sink`, `leed_ota_core`, `leed_ota_sense`), and the parent levels `leed_ota`, `leed_tia` and `leed` |
-| `design/` | Beverley's tour table |
+| `spice/` | one block a file (`leed_bias`, `leed_array`, `leed_sink`, `leed_ota_core`, `leed_ota_sense`), the parent levels `leed_ota`, `leed_tia` and `leed`, and the estimated wire loads between blocks that only the decks include (`leed_wires`) |
+| `design/` | Beverley's tour table and the places of the VBP diode units |
 | `rtl/` | `leed_logic.sv` |
 | `tb/` | ngspice benches and the logic's SystemVerilog testbenches |
 | `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim, the model and its bench, the logic testbench runner, mismatch statistics, the output common-mode spread study (`cm_spread`) and flow scripts |
-| `layout/` | Magic script that draws `leed_array`, and the script of its plot |
+| `layout/` | Magic scripts that draw `leed_array`, `leed_bias` and `leed_sink`, their shared drawing helpers, and the script of their pictures |
 | `flow/` | Yosys synthesis script and its make rules, and the OpenROAD flow's configuration, SDC and hooks |
-| `signoff/` | `leed.limits.toml` and `leed_array.limits.toml` (the specification's limits), the locked limits of the blocks still to be drawn (`leed_bias`, `leed_sink`, `leed_tia`, `leed_macro`), `leed.toml`, `leed_array.toml`, `pending`, and `crossings/` for `make crossings` |
+| `signoff/` | `leed.limits.toml`, `leed_array.limits.toml`, `leed_bias.limits.toml` and `leed_sink.limits.toml` (the specification's limits), the locked limits of the blocks still to be drawn (`leed_tia`, `leed_macro`), a configuration for the whole DAC and for each drawn block (`leed.toml`, `leed_array.toml`, `leed_bias.toml`, `leed_sink.toml`), `pending`, and `crossings/` for `make crossings` |
 | `tests/` | pytest and its cases |
-| `doc/` | `datasheet.md` with its plots in `plots/` (from `plots.py`), design notes, `design_review.rst`, the layout picture and the mismatch statistics in `mc/` |
+| `doc/` | `datasheet.md` with its plots in `plots/` (from `plots.py`), design notes, `design_review.rst`, the layout pictures of the drawn blocks and the mismatch statistics in `mc/` |
 
 `spice/leed_array.spice` is generated by `python3 -m leed.array_netlist` from `design/tour.txt`,
 and the sign-off checks that the committed copy equals a fresh one.

@@ -7,7 +7,8 @@ must catch it. The product carries no switch for any of them.
 | Fault | Configuration | The slip | Caught by |
 |---|---|---|---|
 | `miller_capacitor` | `leed.toml` | a Miller capacitor of the OTA on the wrong node | row `phase_margin` |
-| `two_lsb_cell` | `leed.toml` | the binary slot draws the second unit of its 2-LSB leg idle, so the leg has one device | row `dnl` |
+| `two_lsb_cell` | `leed_array.toml` | the binary slot draws the second unit of its 2-LSB leg idle, so the leg has one device | row `array_dnl` |
+| `iref_switch` | `leed.toml` | the reference resistor tied to the IREF pin ahead of the series switch, in the schematic and the drawn bias alike | row `power_down_current` |
 | `decoder_threshold` | `leed.toml` | thermometer line 32 turns on at level 33 in the RTL | row `logic_bench` |
 | `array_pitch` | `leed_array.toml` | an array position off the tour pitch | DRC |
 | `array_swapped_cells` | `leed_array.toml` | two unary cells take each other's switch lines | `make tourcheck` |
@@ -35,3 +36,17 @@ phase margin down to 6.0° at ss for the Miller fault (row phase_margin).
 
 The decoder fault gives 110 mismatches in the logic testbench (`python3 -m leed.logic_bench` on
 a patched copy).
+
+## Faults moved by the drawn bias
+
+- The first CI run with the drawn bias (af2dcda) missed `iref_switch`: the idle current stayed
+  at 0.077 µA with the patch in. The patch still changed only `spice/leed_bias.spice`, and every
+  whole-DAC bench now simulates the bias as Magic extracts it, so the slip never reached a
+  simulation. A slip in the schematic alone is LVS's to catch in `signoff/leed_bias.toml`. The
+  patch now makes the same slip in `layout/leed_bias.tcl` too, as a designer who got the circuit
+  wrong would, and the fault rebuilds the layout (`build = "make layout"`).
+- The same run spent 44 of its CPU minutes on `two_lsb_cell`, which reran the whole-DAC static
+  bench at three corners and two seeds, about 7 minutes each beside the other faults. The slip
+  lies in the array, whose own `array_dnl` row reads |DNL| 1.009 LSB with it (array bench, tt,
+  no mismatch, on a scratch copy) in about 2 minutes a run, so the fault now sits in
+  `signoff/leed_array.toml`. The whole-DAC `dnl` row is unchanged.

@@ -107,6 +107,8 @@ SIGNOFF PASS:
 The whole-DAC fault two_lsb_cell still applies. On a scratch copy of the same commit with it
 applied, the static bench at tt without mismatch read |DNL| 1.009 LSB (`signoff sim
 signoff/leed.toml static --corner tt_27C_1v80 --samples 0`), so spec:dnl fails as it must.
+The fault has since moved to `signoff/leed_array.toml`, where the array bench reads |DNL| 1.009
+LSB with it at tt without mismatch and spec:array_dnl must fail (`faults.md`).
 
 We ran the whole-DAC static bench at tt with its two mismatch seeds before and after the move
 (`signoff sim signoff/leed.toml static --corner tt_27C_1v80 --samples 2 -j 2`, extracted array,
