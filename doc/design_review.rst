@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work, against the specification only. Each finding
 below gives the failing case that the review worked through, its severity, what we did about
 it and the test or run that covers it now. Runs named ``signoff run`` are the whole sign-off
-in CI (``make test``), which runs every bench at the three corners with the extracted array and
-the other blocks on the schematic. Figures quoted here come from the CI run of commit 0d3eed8
-unless another run is named beside them.
+in CI (``make test``), which runs every bench at the three corners with the drawn array, bias and
+sinks extracted and the OTA and feedback network on the schematic. Figures quoted here come from
+the CI run of commit af2dcda unless another run is named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -26,15 +26,15 @@ unless another run is named beside them.
        2 pF loads, by double injection at the OTA outputs.
      - Rows ``phase_margin`` and ``settling`` at every corner in ``signoff run`` (loop and tran
        benches). The margin is 72.7° at tt, 80.6° at ss and 64.4° at ff, and a full-scale step
-       settles in 47.9, 64.3 and 33.2 ns.
+       settles in 47.2, 63.4 and 32.9 ns.
    * - 2
      - At ss with Rf high, TRIM 31 needs each output near 1.6 V on a 1.7 V supply, so a range
        taken from codes 0 and 255 reads the clipping stage, not the trim.
      - high
      - The trim range is taken from the gain between codes 64 and 191, scaled to 255 codes.
        Every bench but trim runs at TRIM 16.
-     - Rows ``trim_down`` and ``trim_up`` in ``signoff run`` (trim bench): −23.1 % and +21.7 % at
-       tt, −23.2 % and +21.8 % at ss, −23.3 % and +22.1 % at ff.
+     - Rows ``trim_down`` and ``trim_up`` in ``signoff run`` (trim bench): −23.3 % and +21.9 % at
+       tt, −23.3 % and +21.9 % at ss, −23.7 % and +22.4 % at ff.
    * - 3
      - At ss, −40 °C the long pfet_01v8 has |Vt| above 1 V, so VBP and the cell cascode gate
        fall towards ground and the nfet leg that sinks IBP enters triode.
@@ -42,7 +42,7 @@ unless another run is named beside them.
      - Unit devices of W/L 1.4/7 with a pfet_01v8_lvt cascode and a triode-referenced VCASP
        stack. VBP and VCASP are measured at TRIM 31, where the currents are largest.
      - Own rows ``bias_vbp`` (VBP ≥ 0.35 V) and ``bias_cascode_gate`` (VCASP ≥ 0.25 V) in
-       ``signoff run`` (static bench). With two seeds they are at least 0.430 V and 0.489 V,
+       ``signoff run`` (static bench). With two seeds they are at least 0.427 V and 0.475 V,
        both at ss.
    * - 4
      - A binary bank about code 16 gives 16 steps down and 15 up, so ±22 % in steps of 1.6 %
@@ -51,15 +51,15 @@ unless another run is named beside them.
      - Steps of 1/7 µA on an 8 µA fixed part (about 1.4 % of the code-16 current), now 1.04/7 µA
        steps about 1.47 % apart after finding 18.
      - Rows ``full_scale_trimmed``, ``trim_down`` and ``trim_up`` in ``signoff run``. The
-       residual is −0.54 % at tt, −0.62 % at ss and +0.51 % at ff, and the range −23.1 to
-       +21.7 % at tt.
+       residual is +0.60 % at tt, +0.70 % at ss and +0.07 % at ff, and the range −23.3 to
+       +21.9 % at tt.
    * - 5
      - At res low and −40 °C the untrimmed full scale falls to 1.69 V, under the floor of
        ``start_up_full_scale``.
      - medium
-     - Code 16 sits above 2.04 V, +4.0 % at tt since the recentring of finding 18.
-     - Row ``start_up_full_scale`` at the three corners in ``signoff run`` (2.021 to
-       2.294 V). The crossing of res low with −40 °C gives 1.740 V in ``make crossings``
+     - Code 16 sits above 2.04 V, +3.6 % at tt since the recentring of finding 18.
+     - Row ``start_up_full_scale`` at the three corners in ``signoff run`` (2.012 to
+       2.289 V). The crossing of res low with −40 °C gives 1.740 V in ``make crossings``
        (``doc/notes/crossings.md``, run R5).
    * - 6
      - A model built from cell currents alone misses the OTA gain falling over the swing, which
@@ -69,18 +69,20 @@ unless another run is named beside them.
        current into the summing nodes of the whole core, and the cells' output conductance
        from a second run with the summing nodes held (``doc/notes/model.md``).
      - Row ``model_agreement`` at tt with two seeds in ``signoff run`` (model bench). The model
-       and the static deck on the same netlist differ by at most 0.024 LSB at any code with
-       either seed. The TIA's transfer alone bows INL by only 0.0003 LSB at tt and 0.0004 LSB at ss,
+       and the static deck on the same netlist differ by at most 0.0091 LSB at any code with
+       either seed. The TIA's transfer alone bows INL by only 0.0002 LSB at tt and 0.0004 LSB at ss,
        far less than the review's 0.13 to 0.17 LSB.
    * - 7
      - Kind models has no DRC or LVS, so the drawn array and its layout fault need a
        configuration of kind analog with locked limits.
      - medium
      - ``signoff/leed_array.toml`` (kind analog) holds the drawn array with the locked row
-       ``array_dnl`` and the faults ``array_pitch`` and ``array_swapped_cells``.
-     - drc, lvs, pex, row ``array_dnl`` and both faults in ``signoff run
-       signoff/leed_array.toml``. The extracted array gives |DNL| of 0.085 to 0.127 LSB over the
-       corners and both seeds.
+       ``array_dnl`` and the faults ``array_pitch``, ``array_swapped_cells`` and
+       ``two_lsb_cell``.
+     - drc, lvs, pex, row ``array_dnl`` and the three faults in ``signoff run
+       signoff/leed_array.toml``. In a run of it at 5c3c751, with the VBP diode units inside the
+       array, the extracted array gave |DNL| of 0.111 to 0.163 LSB over the corners and both
+       seeds.
    * - 8
      - An exact 1 MHz tone at 10 MS/s repeats every 10 samples, so the SFDR row would measure
        the quantiser.
@@ -101,15 +103,15 @@ unless another run is named beside them.
      - The sinks' thermal and flicker noise alone exceed their share at 125 °C with L = 2 µm.
      - low
      - Sink unit devices of L = 8 µm under one cascode.
-     - Row ``noise`` at every corner in ``signoff run``: 196.8 µV at tt, 200.9 µV at ss and
-       197.7 µV at ff.
+     - Row ``noise`` at every corner in ``signoff run``: 196.0 µV at tt, 200.2 µV at ss and
+       196.9 µV at ff.
    * - 11
      - The headroom budget placed the switch source at |Vgs|, but with the gate at 0 V it sits
        at VCM plus the on-drop or at |Vgs| at 0.8 µA, whichever is higher.
      - low
      - The static bench prints the unit and cascode drain-source voltages at full scale.
      - Figures ``unit_vds_v`` and ``cascode_vds_v`` of the static bench at every corner in
-       ``signoff run``. At tt with seed 1 the unit has 0.391 V.
+       ``signoff run``. At tt with seed 1 the unit has 0.390 V.
    * - 12
      - A layout script that placed unary cell k at raster position k would pass DRC, LVS and
        every static row, because LVS compares connections and mismatch does not depend on
@@ -129,7 +131,7 @@ unless another run is named beside them.
        diode, so the fold sources follow the pair's current and fall to the sinks' current when
        the pair is off (``doc/notes/leed_ota.md``).
      - Own row ``start_up_late`` and row ``start_up`` at every corner in ``signoff run``
-       (powerup bench): 0.50, 0.03 and 1.06 mV at tt, ss and ff.
+       (powerup bench): 0.50, 0.02 and 1.06 mV at tt, ss and ff.
    * - 14
      - With the two mismatch seeds the output common mode sat up to 40 mV from VCM (0.866 V at
        tt, 0.926 V at ss), so a trimmed output at 0.39 or 1.41 V came that much nearer its rail.
@@ -142,7 +144,7 @@ unless another run is named beside them.
        diode and four behind a shared resistor, so the CMFB pair could lose most of its
        degeneration, and made the pair W=24 L=1. The plan was not reviewed again for it either.
      - Own row ``output_common_mode`` (codes 0, 128 and 255, both seeds, every corner, at most
-       20 mV) in ``signoff run``: at most 5.8 mV. ``make mc`` over 100 seeds at tt and ss:
+       20 mV) in ``signoff run``: at most 6.9 mV. ``make mc`` over 100 seeds at tt and ss:
        mean + 3 sigma 7.8 and 8.5 mV.
    * - 15
      - The CMFB fix raises the common-mode loop gain or loads the sense node, and the
@@ -156,7 +158,7 @@ unless another run is named beside them.
      - The VBP settling time after IREF arrives was quoted from a scratch run that was not kept.
      - low
      - The powerup bench prints ``vbp_settle_us`` from its late-reference run.
-     - Figure ``powerup.vbp_settle_us`` at every corner in ``signoff run``: 4.60, 4.71 and 4.42 µs at tt, ss and ff.
+     - Figure ``powerup.vbp_settle_us`` at every corner in ``signoff run``: 4.67, 4.78 and 4.49 µs at tt, ss and ff.
    * - 17
      - A part trimmed at 27 °C drifts by +9.7 % at 125 °C and −3.2 % at −40 °C with the
        bench's ideal IREF, mostly from the body tempco of res_high_po in Rf.
@@ -196,7 +198,7 @@ unless another run is named beside them.
        line, so a full-scale step kicked VCASP by 54 mV and the DAC settled in 161 ns at ss.
      - high
      - A met2 shield on VDDA over each position's bottom rail (``doc/notes/leed_array_layout.md``).
-     - Row ``settling`` at every corner in ``signoff run`` on the extracted array. 64.3 ns at ss.
+     - Row ``settling`` at every corner in ``signoff run`` on the extracted array. 63.4 ns at ss.
 
 Review of the whole-macro plan
 ------------------------------
@@ -223,11 +225,13 @@ they are marked W12 to W15 here.
        reference gate is clamped too (``doc/notes/power_down.md``). The idle current is
        counted into VDDA, VDDD and IREF together with IREF fed by a pfet mirror, and the
        wake-up starts from the pin at that mirror's compliance.
-     - Row ``power_down_current`` at tt (0.0759 µA), ``power_down_current_corners``
+     - Row ``power_down_current`` at tt (0.0766 µA), ``power_down_current_corners``
        printed at every corner, and the fault ``iref_switch`` (the resistor tied to the pin,
        ahead of the switch) in ``signoff run`` (powerdown bench). Rows ``wake_up`` and
        ``wake_up_common_mode`` at every corner (wakeup bench), which starts from the pin at its
-       source's compliance: 6.99 µs at worst, at ss and TRIM 0.
+       source's compliance: 7.08 µs at worst, at ss and TRIM 0. The CI run of af2dcda missed
+       ``iref_switch``, because its patch changed only the bias schematic, and the patch now
+       makes the same slip in the drawn bias (``doc/notes/faults.md``).
    * - W13
      - LVS of the whole macro with the logic from the Yosys netlist. The stock flow adds clock
        and hold buffers, ties, taps and decaps, so the drawn logic could never match.
@@ -253,6 +257,6 @@ they are marked W12 to W15 here.
      - The EN inverter pair, the IREF switch and the bias clamps sit in ``leed_bias``, and the
        output pull-downs and the OTA's own clamps in ``leed_ota_core``. ``leed_tia`` holds
        only Rf, Cf and wiring.
-     - The schematics ``spice/leed_bias.spice`` and ``spice/leed_ota_core.spice``, which every
-       whole-DAC bench in ``signoff run`` simulates. Rows ``phase_margin`` and
-       ``cm_phase_margin`` (loop bench) include the pull-downs.
+     - The drawn ``leed_bias`` as Magic extracts it and the schematic
+       ``spice/leed_ota_core.spice``, which every whole-DAC bench in ``signoff run`` simulates.
+       Rows ``phase_margin`` and ``cm_phase_margin`` (loop bench) include the pull-downs.

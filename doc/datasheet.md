@@ -8,12 +8,14 @@ semi-magic knight tour, so a process gradient spreads across every code instead 
 along it. A fully differential transimpedance amplifier with 20 kΩ feedback turns the 51 µA full
 scale into the output voltage, and a 5-bit trim sets the full scale in production.
 
-All figures below come from the CI run of commit 0d3eed8 (`.ci/run`, which runs `signoff run` on
-`signoff/leed.toml`) unless a row names another run. The source column says what made each one:
+All figures below come from the CI run of commit af2dcda on 2026-12-24 (`.ci/run`, which runs
+`signoff run` on `signoff/leed.toml`) unless a row names another run. The source column says what
+made each one:
 
-- **extracted**: transistors in ngspice, with the drawn leed_array as Magic extracts it
-  (capacitance only), the other analog blocks on the schematic with estimated wire loads, and
-  the logic as the kit's cells where a bench needs it
+- **extracted**: transistors in ngspice, with the drawn leed_array, leed_bias and leed_sink as
+  Magic extracts them (capacitance only), the OTA core, its sense network and the TIA feedback on
+  the schematic, the estimated wire loads between the blocks (`spice/leed_wires.spice`), and the
+  logic as the kit's cells where a bench needs it
 - **model**: `leed/model.py`, fed by block runs of the same netlist at the same corner and seed
 - **RTL** and **routed**: the logic's Icarus testbenches and its stock OpenROAD flow
 
@@ -55,30 +57,31 @@ TRIM is 16 unless a row says otherwise.
 | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
 | resolution | | 8 | | | bit | |
-| \|DNL\|, two seeds | 0.096 | 0.132, 0.115 | 0.153 | ≤ 0.5 | LSB | extracted, static |
-| \|INL\|, endpoint, two seeds | 0.233 | 0.324, 0.278 | 0.379 | ≤ 1.0 | LSB | extracted, static |
-| LSB at TRIM 16, two seeds | 7.73 | 8.06, 8.16 | 8.78 | | mV | extracted, static |
-| code error at 10 MS/s, end of each period | 0.118 | 0.123 | 0.127 | ≤ 1.0 | LSB | extracted, tran |
-| full-scale step settling to 0.5 LSB | 33.2 | 47.9 | 64.3 | ≤ 80 | ns | extracted, tran |
+| \|DNL\|, two seeds | 0.093 | 0.120, 0.110 | 0.141 | ≤ 0.5 | LSB | extracted, static |
+| \|INL\|, endpoint, two seeds | 0.181 | 0.218, 0.351 | 0.409 | ≤ 1.0 | LSB | extracted, static |
+| LSB at TRIM 16, two seeds | 7.54 | 7.82, 8.47 | 9.20 | | mV | extracted, static |
+| code error at 10 MS/s, end of each period | 0.058 | 0.061 | 0.064 | ≤ 1.0 | LSB | extracted, tran |
+| full-scale step settling to 0.5 LSB | 32.9 | 47.2 | 63.4 | ≤ 80 | ns | extracted, tran |
 | power, VDDA plus VDDD, at 10 MS/s | | 2.45 | | ≤ 4 at tt | mW | extracted, tran |
-| full scale untrimmed, against 2.04 V | −1.0 | +4.0 | +12.5 | printed | % | extracted, trim |
-| full scale after trim at the corner | −0.62 | −0.54 | +0.51 | ±1 | % | extracted, trim |
-| trim range down, TRIM 0 against 16 | −23.3 | −23.1 | −23.1 | ≤ −20 | % | extracted, trim |
-| trim range up, TRIM 31 against 16 | +21.7 | +21.7 | +22.1 | ≥ +20 | % | extracted, trim |
-| full-scale drift of a part trimmed at 27 °C | −3.9 | −0.5 | +9.3 | printed | % | extracted, trim |
-| the same on a poly-referenced IREF | −0.5 | +0.7 | +2.5 | printed | % | extracted, trim |
+| full scale untrimmed, against 2.04 V | −1.4 | +3.6 | +12.2 | printed | % | extracted, trim |
+| full scale after trim at the corner | +0.07 | +0.60 | +0.70 | ±1 | % | extracted, trim |
+| trim range down, TRIM 0 against 16 | −23.7 | −23.3 | −23.3 | ≤ −20 | % | extracted, trim |
+| trim range up, TRIM 31 against 16 | +21.9 | +21.9 | +22.4 | ≥ +20 | % | extracted, trim |
+| full-scale drift of a part trimmed at 27 °C | −2.6 | +0.6 | +8.9 | printed | % | extracted, trim |
+| the same on a poly-referenced IREF | −0.8 | +0.3 | +2.1 | printed | % | extracted, trim |
 | differential loop phase margin | 64.4 | 72.7 | 80.6 | ≥ 55 | ° | extracted, loop |
-| common-mode loop phase margin | 60.4 | 64.0 | 64.5 | ≥ 45 | ° | extracted, loop |
-| output noise, 10 Hz to 5 MHz, mid-code | 196.8 | 196.8 | 200.9 | ≤ 300 | µV rms | extracted, noise (`.noise` estimate) |
-| output common mode − VCM at codes 0, 128, 255, two seeds | 1.3 | 4.9, 1.8 | 5.8 | ≤ 20 | mV | extracted, static |
-| common-mode error after power-up | 0.03 | 0.50 | 1.06 | ≤ 20 | mV | extracted, powerup |
-| full scale right after power-up | 2.021 | 2.121 | 2.294 | 1.70 to 2.55 | V | extracted, powerup |
-| full scale within 0.5 LSB after the supply ramp starts | 5.64 | 5.93 | 6.13 | printed | µs | extracted, powerup |
-| full scale within 0.5 LSB after IREF arrives late | 5.46 | 5.64 | 5.72 | printed | µs | extracted, powerup |
-| idle current, EN low, CLK stopped, IREF connected | 0.0489 | 0.0759 | 20.8 | ≤ 1 at tt | µA | extracted, powerdown |
-| wake-up from EN rising to the full scale within 0.5 LSB | 5.49 | 6.82 | 6.99 | ≤ 10 | µs | extracted, wakeup |
-| output common mode − VCM after wake-up | 0.001 | 0.49 | 1.06 | ≤ 20 | mV | extracted, wakeup |
-| model against transistor INL, per code, two seeds | | 0.024, 0.024 | | ≤ 0.2 at tt | LSB | model and extracted |
+| common-mode loop phase margin | 60.4 | 64.1 | 64.7 | ≥ 45 | ° | extracted, loop |
+| output noise, 10 Hz to 5 MHz, mid-code | 196.0 | 196.0 | 200.2 | ≤ 300 | µV rms | extracted, noise (`.noise` estimate) |
+| output common mode − VCM at codes 0, 128, 255, two seeds | 1.2 | 1.8, 5.8 | 6.9 | ≤ 20 | mV | extracted, static |
+| common-mode error after power-up | 0.02 | 0.50 | 1.06 | ≤ 20 | mV | extracted, powerup |
+| full scale right after power-up | 2.012 | 2.115 | 2.289 | 1.70 to 2.55 | V | extracted, powerup |
+| full scale within 0.5 LSB after the supply ramp starts | 5.69 | 5.98 | 6.18 | printed | µs | extracted, powerup |
+| full scale within 0.5 LSB after IREF arrives late | 5.53 | 5.71 | 5.79 | printed | µs | extracted, powerup |
+| idle current, EN low, CLK stopped, IREF connected | 0.0488 | 0.0766 | 20.8 | ≤ 1 at tt | µA | extracted, powerdown |
+| wake-up from EN rising to the full scale within 0.5 LSB | 5.60 | 6.93 | 7.08 | ≤ 10 | µs | extracted, wakeup |
+| output common mode − VCM after wake-up | 0.00015 | 0.49 | 1.06 | ≤ 20 | mV | extracted, wakeup |
+| model against transistor INL, per code, two seeds | | 0.0091, 0.0087 | | ≤ 0.2 at tt | LSB | model and extracted |
+| full-scale shift with gradients, worst direction | 0.0046 | 0.0046 | 0.0046 | ≤ 0.2 | % | model |
 | SFDR, 0.9985 MHz full-scale tone, with gradients | 62.90 | 62.90 | 62.90 | ≥ 60, stretch | dBc | model |
 | tour over raster worst \|INL\|, with gradients | 0.3025 | 0.3025 | 0.3026 | ≤ 0.25, stretch | | model |
 | logic testbench mismatches, unknown outputs after reset | | 0, 0 | | 0 | | RTL |
@@ -96,19 +99,19 @@ through codes 0 and 255, with each code held 250 ns in one transient.
 
 ![INL and DNL against code](plots/inl_dnl.png)
 
-INL and DNL at tt, mismatch sample 1, extracted array (static bench). The model traces the same
-INL to within 0.024 LSB at every code.
+INL and DNL at tt, mismatch sample 1, extracted blocks (static bench). The model traces the same
+INL to within 0.0091 LSB at every code.
 
 ![Full-scale steps](plots/step.png)
 
 Full-scale steps at tt from the clock edge that launches them, whole macro with its logic (tran
-bench). The full-scale steps settle to 0.5 LSB within 47.9 ns.
+bench). The full-scale steps settle to 0.5 LSB within 47.2 ns.
 
 ## Production trim
 
 The trim sets the differential full scale to 2.04 V at the tester's temperature. TRIM adds
 0.149 µA a code to the 7.74 µA that sets the cell current, so each code moves the full scale by
-about 1.47 % and TRIM 16 sits near 4 % above 2.04 V at tt. The procedure, which `leed/trim.py` runs on the transistors, is:
+about 1.47 % and TRIM 16 sits about 3.6 % above 2.04 V at tt. The procedure, which `leed/trim.py` runs on the transistors, is:
 
 1. Set TRIM to a candidate code and measure V(OUTP) − V(OUTN) at codes 0 and 255. The full scale
    is their difference.
@@ -116,19 +119,55 @@ about 1.47 % and TRIM 16 sits near 4 % above 2.04 V at tt. The procedure, which 
    take whichever of it and the next code lies nearer 2.04 V. This costs six full scales.
 3. Log the chosen code and its residual against 2.04 V.
 
-The log of the tt run, trimmed and measured at 27 °C:
+The bench measures every code for the plot below and repeats the search on the poly-referenced
+IREF of the drift section, so its log lists both. The log of the tt run, trimmed and measured at
+27 °C (`trim.log` in each corner's run folder):
 
 ```
 target 2.04 V differential, trimmed at 27 C, measured at 27 C
-27 C ideal IREF trim 12  full scale 1.99802 V
-27 C ideal IREF trim 13  full scale 2.02891 V
-27 C ideal IREF trim 14  full scale 2.05962 V
-27 C ideal IREF trim 16  full scale 2.12090 V  from the gain 2.12092 V
-chosen trim code 13 at 27 C, residual -0.543 %
+27 C ideal IREF trim  0  full scale 1.62055 V  from the gain 1.62057 V
+27 C ideal IREF trim  1  full scale 1.65163 V
+27 C ideal IREF trim  2  full scale 1.68250 V
+27 C ideal IREF trim  3  full scale 1.71358 V
+27 C ideal IREF trim  4  full scale 1.74378 V
+27 C ideal IREF trim  5  full scale 1.77486 V
+27 C ideal IREF trim  6  full scale 1.80575 V
+27 C ideal IREF trim  7  full scale 1.83684 V
+27 C ideal IREF trim  8  full scale 1.86682 V
+27 C ideal IREF trim  9  full scale 1.89792 V
+27 C ideal IREF trim 10  full scale 1.92882 V
+27 C ideal IREF trim 11  full scale 1.95992 V
+27 C ideal IREF trim 12  full scale 1.99014 V
+27 C ideal IREF trim 13  full scale 2.02125 V
+27 C ideal IREF trim 14  full scale 2.05216 V
+27 C ideal IREF trim 15  full scale 2.08328 V
+27 C ideal IREF trim 16  full scale 2.11384 V  from the gain 2.11387 V
+27 C ideal IREF trim 17  full scale 2.14497 V
+27 C ideal IREF trim 18  full scale 2.17590 V
+27 C ideal IREF trim 19  full scale 2.20703 V
+27 C ideal IREF trim 20  full scale 2.23728 V
+27 C ideal IREF trim 21  full scale 2.26842 V
+27 C ideal IREF trim 22  full scale 2.29936 V
+27 C ideal IREF trim 23  full scale 2.33051 V
+27 C ideal IREF trim 24  full scale 2.36054 V
+27 C ideal IREF trim 25  full scale 2.39170 V
+27 C ideal IREF trim 26  full scale 2.42266 V
+27 C ideal IREF trim 27  full scale 2.45382 V
+27 C ideal IREF trim 28  full scale 2.48409 V
+27 C ideal IREF trim 29  full scale 2.51526 V
+27 C ideal IREF trim 30  full scale 2.54623 V
+27 C ideal IREF trim 31  full scale 2.57741 V  from the gain 2.57745 V
+27 C poly IREF trim  8  full scale 1.89047 V
+27 C poly IREF trim 12  full scale 2.01533 V
+27 C poly IREF trim 13  full scale 2.04682 V
+27 C poly IREF trim 14  full scale 2.07812 V
+27 C poly IREF trim 16  full scale 2.14057 V
+chosen trim code 14 at 27 C, residual +0.596 %
+chosen trim code 14 at 27 C, residual at 27 C +0.596 %
+poly-referenced IREF: chosen trim code 13 at 27 C, residual at 27 C +0.334 %
 ```
 
-The chosen codes are 13 at tt, 8 at ss and 17 at ff, with residuals of −0.54, −0.62 and +0.51 %.
-The bench also measures every code for the plot below (`trim.log` in each corner's run folder).
+The chosen codes are 14 at tt, 9 at ss and 17 at ff, with residuals of +0.60, +0.70 and +0.07 %.
 
 ![Full scale against trim code](plots/trim.png)
 
@@ -140,8 +179,8 @@ The powerup bench ramps VDDA and VDDD from 0 V in 1 µs, once with IREF and VCM 
 with IREF and then VCM arriving after the supplies. The OTA and its common-mode loop start
 without help in both cases, and the output common mode comes within 1.1 mV of VCM at every
 corner. The cell bias VBP, which drives the gates of the whole array, is the slow node, so the
-full scale is within 0.5 LSB of its final value 5.64 to 6.13 µs after the supply ramp starts, or
-5.46 to 5.72 µs after a late IREF arrives. Codes can be relied on from 6.2 µs after both the
+full scale is within 0.5 LSB of its final value 5.69 to 6.18 µs after the supply ramp starts, or
+5.53 to 5.79 µs after a late IREF arrives. Codes can be relied on from 6.2 µs after both the
 supplies and IREF are present.
 
 ## Power-down
@@ -153,9 +192,9 @@ the bias, and the logic takes CODE again from the third rising CLK edge, as afte
 
 | Parameter | tt | ss | ff | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| idle current into VDDA, VDDD and IREF | 0.0759 | 0.052 | 20.8 | ≤ 1 at tt | µA | extracted, powerdown |
-| wake-up to the full scale within 0.5 LSB, TRIM 16 and 0 | 5.70, 6.82 | 5.81, 6.99 | 5.49, 6.54 | ≤ 10 | µs | extracted, wakeup |
-| output common mode − VCM after wake-up | 0.49 | 0.001 | 1.06 | ≤ 20 | mV | extracted, wakeup |
+| idle current into VDDA, VDDD and IREF | 0.0766 | 0.0488 | 20.8 | ≤ 1 at tt | µA | extracted, powerdown |
+| wake-up to the full scale within 0.5 LSB, TRIM 16 and 0 | 5.81, 6.93 | 5.92, 7.08 | 5.60, 6.65 | ≤ 10 | µs | extracted, wakeup |
+| output common mode − VCM after wake-up | 0.49 | 0.003 | 1.06 | ≤ 20 | mV | extracted, wakeup |
 
 The idle current at ff was traced, on the design before the common-mode spread mend, to the
 off-state leakage of the OTA's lvt output loads, about 10 µA each at 125 °C, and was not traced
@@ -164,31 +203,31 @@ which scales with the trim current, pulls VBP down from VDDA.
 
 ## Full-scale drift and the IREF
 
-With a flat 10 µA IREF, a part trimmed at 27 °C drifts by −3.9 % at −40 °C and +9.3 % at 125 °C,
+With a flat 10 µA IREF, a part trimmed at 27 °C drifts by −2.6 % at −40 °C and +8.9 % at 125 °C,
 because the full scale is IREF times a res_high_po feedback resistor, whose body rises by about
 514 ppm/K. An SoC reference that forces a band-gap voltage across a res_high_po of its own and
 mirrors that current into IREF makes IREF fall as Rf rises, so the product holds. On such an
-IREF the same parts drift by −0.5 % and +2.5 % (the trim bench's second IREF, 1.2 V across
+IREF the same parts drift by −0.8 % and +2.1 % (the trim bench's second IREF, 1.2 V across
 about 120 kΩ of res_high_po). The rest at 125 °C has not been separated. The resistor heads,
 whose tempco weighs differently in the short Rf and the long reference resistor, and the drift
 of the mirror ratios are the candidates (`notes/full_scale_drift.md`).
 
 ## Noise
 
-The output noise is 196.8 µV rms at tt over 10 Hz to 5 MHz at mid-code, and 200.9 µV rms at worst
+The output noise is 196.0 µV rms at tt over 10 Hz to 5 MHz at mid-code, and 200.2 µV rms at worst
 (ss). Both this figure and the model's are estimates from ngspice's `.noise`, because ngspice has
 no periodic noise analysis and its devices are silent in a transient, so the switching of the
 cells is not in them. The model builds the total from each block's noise and the transimpedance:
 
 | Block | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| sinks | 144.3 | 149.5 | 142.6 | µV rms |
-| unit cells | 118.8 | 122.2 | 117.8 | µV rms |
+| sinks | 143.3 | 148.5 | 141.7 | µV rms |
+| unit cells | 118.7 | 122.1 | 117.6 | µV rms |
 | feedback resistors | 54.0 | 49.6 | 59.6 | µV rms |
-| OTA with its CMFB | 29.4 | 24.6 | 36.3 | µV rms |
-| bias | 3.0 | 3.4 | 2.7 | µV rms |
-| model total | 196.80 | 200.90 | 197.70 | µV rms |
-| transistor `.noise` | 196.80 | 200.90 | 197.70 | µV rms |
+| OTA with its CMFB | 29.5 | 24.7 | 36.3 | µV rms |
+| bias | 3.6 | 4.1 | 3.2 | µV rms |
+| model total | 196.00 | 200.14 | 196.94 | µV rms |
+| transistor `.noise` | 196.00 | 200.15 | 196.95 | µV rms |
 
 Model runs without mismatch. The bias noise is common mode at mid-code, which is why it hardly
 shows.
@@ -208,7 +247,8 @@ phase where the gain crosses 0 dB.
 Worst |INL| against the direction of a 2 % peak-to-peak linear gradient plus a 1 %
 centre-to-corner quadratic one, for the tour order and a raster order, with the TIA's measured
 transfer (model at tt without mismatch). The tour order stays at or below 0.23 LSB in every
-direction, against up to 0.76 LSB in raster order.
+direction, against up to 0.76 LSB in raster order. With the VBP diode units where they are drawn,
+the same gradients move the full scale by 0.0046 % at worst.
 
 ## Layout
 
@@ -236,4 +276,4 @@ rows, with dummies at the row ends and the two cascodes mirrored about the centr
 
 `doc/plots.py` makes the plots from a `signoff run` spec folder (`make plots`, which needs
 matplotlib), and `layout/plot.py` the picture of the array (`make doc/leed_array.png`). The plots
-above come from the CI run of commit 0d3eed8.
+above come from the CI run of commit af2dcda.
