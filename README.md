@@ -51,7 +51,15 @@ cells. Rows with mismatch give the range over the two fixed seeds. In that run e
 the bias schematic, which no whole-DAC bench simulates any more (`doc/notes/faults.md`). The
 patch now plants the slip in the drawn bias too, and `two_lsb_cell` moved to the array's own
 configuration. The block rows come from `signoff run` on each block's configuration at 5c3c751,
-whose layouts are the same as at the final commit. CI_TIME_PLACEHOLDER What is still open stands
+whose layouts are the same as at the final commit. The CI run of d2a154a, which carries these fixes and the same design, ended SIGNOFF PASS for
+`signoff/leed.toml` (28 of 28 rows, and the faults `iref_switch` at 10.08 µA, `miller_capacitor`
+and `decoder_threshold` caught), `signoff/leed_array.toml` (with `two_lsb_cell` caught at |DNL|
+1.10 to 1.15 LSB), `signoff/leed_bias.toml` and `signoff/leed_sink.toml`. It took 58.6 minutes on
+8 cores and 203 CPU minutes, with nothing else running, against the aim of 30 minutes
+(`ci_time` in `signoff/pending`); the run of af2dcda took 74.4 minutes and 261 CPU minutes, 44 of
+them in the whole-DAC reruns of `two_lsb_cell`. `make test` runs at most as many simulations at
+once as the machine has cores, so on a 2-core machine the CPU minutes above come to about 100
+minutes of wall time, which was not run here. What is still open stands
 in `signoff/pending`, which signoff does not judge.
 
 | Row | Limit | tt 27 °C 1.8 V | ss −40 °C 1.7 V | ff 125 °C 1.9 V |

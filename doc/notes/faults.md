@@ -50,3 +50,7 @@ a patched copy).
   lies in the array, whose own `array_dnl` row reads |DNL| 1.009 LSB with it (array bench, tt,
   no mismatch, on a scratch copy) in about 2 minutes a run, so the fault now sits in
   `signoff/leed_array.toml`. The whole-DAC `dnl` row is unchanged.
+
+In the CI run of d2a154a, `iref_switch` gave 10.08 µA at tt against the limit of 1 µA, and
+`two_lsb_cell` gave |DNL| of 1.10 to 1.15 LSB on the array alone at the three corners with both
+seeds. The faults of `signoff/leed.toml` took 428 s and those of `signoff/leed_array.toml` 505 s.
