@@ -53,24 +53,9 @@ proc via {level x y} {
 # Each generator call makes one cell, placed by its origin. Gates are contacted on one side only,
 # so the units stack tighter and the switch gates face the track channel.
 load leed_array_devices
-proc generate {device width length top bottom} {
-    set parameters [sky130::${device}_defaults]
-    dict set parameters w $width
-    dict set parameters l $length
-    dict set parameters guard 0
-    dict set parameters topc $top
-    dict set parameters botc $bottom
-    set before [cellname list children leed_array_devices]
-    box 0 0 0 0
-    magic::gencell sky130::$device generated {*}$parameters
-    foreach child [cellname list children leed_array_devices] {
-        if {[lsearch $before $child] < 0} { return $child }
-    }
-    error "generator made no cell for $device"
-}
-set unit_cell [generate sky130_fd_pr__pfet_01v8 1.4 7 1 0]
-set cascode_cell [generate sky130_fd_pr__pfet_01v8_lvt 2 1 1 0]
-set switch_cell [generate sky130_fd_pr__pfet_01v8 1 0.15 0 1]
+set unit_cell [device_cell leed_array_devices sky130_fd_pr__pfet_01v8 w 1.4 l 7 topc 1 botc 0]
+set cascode_cell [device_cell leed_array_devices sky130_fd_pr__pfet_01v8_lvt w 2 l 1 topc 1 botc 0]
+set switch_cell [device_cell leed_array_devices sky130_fd_pr__pfet_01v8 w 1 l 0.15 topc 0 botc 1]
 
 # POSITION PIECES
 proc frame {} {

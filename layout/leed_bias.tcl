@@ -18,20 +18,8 @@ array set made {}
 proc generate {device args} {
     global made
     set key [list $device {*}$args]
-    if {[info exists made($key)]} { return $made($key) }
-    set parameters [sky130::${device}_defaults]
-    dict set parameters guard 0
-    foreach {name value} $args { dict set parameters $name $value }
-    set before [cellname list children leed_bias_devices]
-    box 0 0 0 0
-    magic::gencell sky130::$device generated {*}$parameters
-    foreach child [cellname list children leed_bias_devices] {
-        if {[lsearch $before $child] < 0} {
-            set made($key) $child
-            return $child
-        }
-    }
-    error "generator made no cell for $device"
+    if {![info exists made($key)]} { set made($key) [device_cell leed_bias_devices $device {*}$args] }
+    return $made($key)
 }
 
 # Snake legs, fitted to what Magic extracts for a snake of n legs.

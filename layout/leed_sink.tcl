@@ -50,25 +50,9 @@ proc via2 {x y} {
 
 # DEVICES
 load leed_sink_devices
-proc generate {device width length fingers top bottom} {
-    set parameters [sky130::${device}_defaults]
-    dict set parameters w $width
-    dict set parameters l $length
-    dict set parameters nf $fingers
-    dict set parameters guard 0
-    dict set parameters topc $top
-    dict set parameters botc $bottom
-    set before [cellname list children leed_sink_devices]
-    box 0 0 0 0
-    magic::gencell sky130::$device generated {*}$parameters
-    foreach child [cellname list children leed_sink_devices] {
-        if {[lsearch $before $child] < 0} { return $child }
-    }
-    error "generator made no cell for $device"
-}
-set unit_cell(1) [generate sky130_fd_pr__nfet_01v8 0.42 8 1 1 0]
-set unit_cell(-1) [generate sky130_fd_pr__nfet_01v8 0.42 8 1 0 1]
-set cascode_cell [generate sky130_fd_pr__nfet_01v8 $cascode_width 0.5 $cascode_fingers 1 0]
+set unit_cell(1) [device_cell leed_sink_devices sky130_fd_pr__nfet_01v8 w 0.42 l 8 nf 1 topc 1 botc 0]
+set unit_cell(-1) [device_cell leed_sink_devices sky130_fd_pr__nfet_01v8 w 0.42 l 8 nf 1 topc 0 botc 1]
+set cascode_cell [device_cell leed_sink_devices sky130_fd_pr__nfet_01v8 w $cascode_width l 0.5 nf $cascode_fingers topc 1 botc 0]
 
 # UNITS
 load leed_sink

@@ -21,3 +21,17 @@ proc pin {name layer x1 y1 x2 y2 index} {
     label $name center $layer
     port make $index
 }
+
+# One device cell from the kit's generator inside holder, without guard rings
+proc device_cell {holder device args} {
+    set parameters [sky130::${device}_defaults]
+    dict set parameters guard 0
+    foreach {name value} $args { dict set parameters $name $value }
+    set before [cellname list children $holder]
+    box 0 0 0 0
+    magic::gencell sky130::$device generated {*}$parameters
+    foreach child [cellname list children $holder] {
+        if {[lsearch $before $child] < 0} { return $child }
+    }
+    error "generator made no cell for $device"
+}
