@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: all array layout test pytest tourcheck signoff run crossings mc plots clean
 
 # Every drawn block has a Magic script layout/<block>.tcl that writes build/layout/<block>.gds.
-LAYOUTS := leed_array leed_bias leed_sink
+LAYOUTS := leed_array leed_bias leed_sink leed_ota_core leed_ota_sense leed_feedback
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 
 all: build/gen/leed_array.spice $(GDS) $(wildcard flow/logic.mk)
@@ -24,7 +24,7 @@ array:
 # Magic returns 0 even when the script stops on an error, so the rule checks for the GDS.
 build/layout/leed_array.gds: design/tour.txt design/diode.txt
 
-build/layout/%.gds: layout/%.tcl layout/shapes.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/rows.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
@@ -32,9 +32,13 @@ build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 
 layout: $(GDS)
 
-# Layout pictures for doc/, one per drawn block, from layout/plot.py.
+# Layout pictures for doc/, one per drawn block, from layout/plot.py, and the TIA's three
+# leaves side by side in one.
 doc/%.png: build/layout/%.gds layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py $< $@
+
+doc/leed_tia.png: build/layout/leed_ota_core.gds build/layout/leed_ota_sense.gds build/layout/leed_feedback.gds layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py $(filter %.gds,$^) $@
 
 -include flow/logic.mk
 

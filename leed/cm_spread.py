@@ -22,7 +22,8 @@ GROUPS = {
     "tail": [fet("xtail", NFET), fet("xrtail", NFET)],
     "sink": [fet(name, NFET) for name in ("xsp", "xsn", "xcmta", "xcmtb")],
     "pair": [fet("xcma", NFET_LVT), fet("xcmb", NFET_LVT)],
-    "sense": [f"@{SENSE}{resistor}.{part}" for resistor in ("xrsp", "xrsn") for part in ("rhead", "rbody")],
+    "sense": [f"@{SENSE}xrs{side}_{segment}.{part}" for side in ("p", "n") for segment in range(1, 9)
+              for part in ("rhead", "rbody")],
 }
 
 QUANTITIES = {

@@ -74,7 +74,9 @@ XRzn zn OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3
 * not for its gate load on CMS, which the lower crossover tolerates.
 Xcmta cmsa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=2 ad=32.48 as=32.48 pd=224.6 ps=224.6
 Xcmtb cmsb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=2 ad=32.48 as=32.48 pd=224.6 ps=224.6
-XRdeg cmsa cmsb VSS sky130_fd_pr__res_high_po w=1.41 l=0.5  ; about 0.4 kOhm, so the pair gm alone sets the conversion
+* Rdeg is 0.52 long because the kit's generator draws a 0.5 body with a sliver that fails
+* Magic's P+poly.1a. The body grows by 4 %, about 1 % of the whole resistor with its heads.
+XRdeg cmsa cmsb VSS sky130_fd_pr__res_high_po w=1.41 l=0.52  ; about 0.4 kOhm, so the pair gm alone sets the conversion
 Xcma cmd VCM cmsa VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 1.6 mV of Vt sigma across the pair
 Xcmb vcmfb CMS cmsb VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 1.6 mV of Vt sigma across the pair
 * dummy diode at half width, the current density of the diode side

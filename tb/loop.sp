@@ -4,8 +4,8 @@ LEED TIA loop gain at mid-code, differential and common mode, by Tian's double i
 .include ../spice/leed_sink.spice
 .include ../spice/leed_ota_core.spice
 .include ../spice/leed_ota_sense.spice
-.include ../spice/leed_ota.spice
-.include ../spice/leed_tia.spice
+.include ../spice/leed_feedback.spice
+.include ../spice/leed_wires.spice
 
 * SUPPLIES AND REFERENCES
 vdda VDDA 0 {vdd}
@@ -171,17 +171,9 @@ xarray VDDA 0 VBP VCASP SUMP SUMN
 + BB0 BB1
 + leed_array
 xsink SUMP SUMN VBN VBNC 0 leed_sink
-cw_sump SUMP 0 40f
-cw_sumn SUMN 0 40f
-cw_vbp VBP 0 60f
-cw_vcasp VCASP 0 60f
-cw_vbn VBN 0 20f
-cw_vbnc VBNC 0 20f
-cw_ibo IBO 0 20f
-cw_off OFF 0 10f
-cw_ena ENA 0 10f
+xwires 0 SUMP SUMN VBP VCASP VBN VBNC IBO fp fn OFF ENA leed_analog_wires
 
-* TIA BUILT FROM THE OTA CORE AND ITS SENSE NETWORK
+* TIA BUILT FROM THE OTA CORE, ITS SENSE NETWORK AND THE FEEDBACK NETWORK
 * Both loops are broken at the core outputs (drive side op, on; load side fp, fn). The sense
 * network hangs on the load side, so a common-mode injection there opens the CMFB loop as well
 * as the common-mode path through Rf.
@@ -191,12 +183,7 @@ vbreakp fp op dc 0 ac 0
 vbreakn fn on dc 0 ac 0
 iinjp 0 fp dc 0 ac 0
 iinjn 0 fn dc 0 ac 0
-xrfp SUMP fn 0 sky130_fd_pr__res_high_po w={tia_rf_w} l={tia_rf_l}
-xrfn SUMN fp 0 sky130_fd_pr__res_high_po w={tia_rf_w} l={tia_rf_l}
-xcfp SUMP fn sky130_fd_pr__cap_mim_m3_1 w={tia_cf_w} l={tia_cf_l}
-xcfn SUMN fp sky130_fd_pr__cap_mim_m3_1 w={tia_cf_w} l={tia_cf_l}
-cw_outp fp 0 30f
-cw_outn fn 0 30f
+xfeedback SUMP SUMN fp fn 0 leed_feedback
 cloadp fp 0 2p
 cloadn fn 0 2p
 
@@ -224,7 +211,9 @@ let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac f_unity when loop_db=0 fall=last
 meas ac phase_unity find loop_deg at=f_unity
-let pm = 180 + phase_unity
+* The phase at the crossing is taken modulo 360 into (-360, 0], so a loop whose phase has
+* risen past zero there prints a negative margin and not one above 180 degrees.
+let pm = 180 + phase_unity - 360*ceil(phase_unity/360)
 set pm_deg = "$&pm"
 wrdata loop.dat loop_db loop_deg
 
@@ -251,7 +240,7 @@ let cm_loop_db = db(cm_loop)
 let cm_loop_deg = 180/pi*cph(cm_loop)
 meas ac cm_f_unity when cm_loop_db=0 fall=last
 meas ac cm_phase_unity find cm_loop_deg at=cm_f_unity
-let cm_pm = 180 + cm_phase_unity
+let cm_pm = 180 + cm_phase_unity - 360*ceil(cm_phase_unity/360)
 set cm_pm_deg = "$&cm_pm"
 wrdata cm_loop.dat cm_loop_db cm_loop_deg
 

@@ -4,6 +4,7 @@ LEED power-down: EN falls while codes run, then the idle current with CLK stoppe
 .include ../spice/leed_sink.spice
 .include ../spice/leed_ota_core.spice
 .include ../spice/leed_ota_sense.spice
+.include ../spice/leed_feedback.spice
 .include ../spice/leed_ota.spice
 .include ../spice/leed_tia.spice
 .include ../spice/leed.spice

@@ -4,6 +4,7 @@ LEED start-up from a supply ramp, then codes 0 and 255
 .include ../spice/leed_sink.spice
 .include ../spice/leed_ota_core.spice
 .include ../spice/leed_ota_sense.spice
+.include ../spice/leed_feedback.spice
 .include ../spice/leed_ota.spice
 .include ../spice/leed_tia.spice
 .include ../spice/leed.spice

@@ -4,6 +4,7 @@ LEED static linearity: all 256 codes, each settled
 .include ../spice/leed_sink.spice
 .include ../spice/leed_ota_core.spice
 .include ../spice/leed_ota_sense.spice
+.include ../spice/leed_feedback.spice
 .include ../spice/leed_ota.spice
 .include ../spice/leed_tia.spice
 .include ../spice/leed.spice

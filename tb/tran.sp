@@ -4,6 +4,7 @@ LEED whole macro at 10 MS/s with its logic
 .include ../spice/leed_sink.spice
 .include ../spice/leed_ota_core.spice
 .include ../spice/leed_ota_sense.spice
+.include ../spice/leed_feedback.spice
 .include ../spice/leed_ota.spice
 .include ../spice/leed_tia.spice
 .include ../spice/leed.spice
