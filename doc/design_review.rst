@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work, against the specification only. Each finding
 below gives the failing case that the review worked through, its severity, what we did about
 it and the test or run that covers it now. Runs named ``signoff run`` are the whole sign-off
-in CI (``make test``), which runs every bench at the three corners with the drawn array, bias and
-sinks extracted and the OTA and feedback network on the schematic. Figures quoted here come from
-the CI run of commit af2dcda unless another run is named beside them.
+in CI (``make test``), which runs every bench at the three corners with every analog leaf as
+Magic extracts it, now the OTA core, its sense network and the feedback network too. Figures
+quoted here come from the CI run of commit f932c7b unless another run is named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ the CI run of commit af2dcda unless another run is named beside them.
      - Cf is 0.45 pF and the margin is measured on the closed TIA, with the array, sinks and
        2 pF loads, by double injection at the OTA outputs.
      - Rows ``phase_margin`` and ``settling`` at every corner in ``signoff run`` (loop and tran
-       benches). The margin is 72.7° at tt, 80.6° at ss and 64.4° at ff, and a full-scale step
-       settles in 47.2, 63.4 and 32.9 ns.
+       benches). The margin is 71.9° at tt, 79.3° at ss and 63.8° at ff, and a full-scale step
+       settles in 48.7, 65.0 and 34.0 ns.
    * - 2
      - At ss with Rf high, TRIM 31 needs each output near 1.6 V on a 1.7 V supply, so a range
        taken from codes 0 and 255 reads the clipping stage, not the trim.
@@ -51,14 +51,14 @@ the CI run of commit af2dcda unless another run is named beside them.
      - Steps of 1/7 µA on an 8 µA fixed part (about 1.4 % of the code-16 current), now 1.04/7 µA
        steps about 1.47 % apart after finding 18.
      - Rows ``full_scale_trimmed``, ``trim_down`` and ``trim_up`` in ``signoff run``. The
-       residual is +0.60 % at tt, +0.70 % at ss and +0.07 % at ff, and the range −23.3 to
+       residual is +0.53 % at tt, +0.69 % at ss and −0.11 % at ff, and the range −23.3 to
        +21.9 % at tt.
    * - 5
      - At res low and −40 °C the untrimmed full scale falls to 1.69 V, under the floor of
        ``start_up_full_scale``.
      - medium
-     - Code 16 sits above 2.04 V, +3.6 % at tt since the recentring of finding 18.
-     - Row ``start_up_full_scale`` at the three corners in ``signoff run`` (2.012 to
+     - Code 16 sits above 2.04 V, +3.5 % at tt since the recentring of finding 18.
+     - Row ``start_up_full_scale`` at the three corners in ``signoff run`` (2.008 to
        2.289 V). The crossing of res low with −40 °C gives 1.740 V in ``make crossings``
        (``doc/notes/crossings.md``, run R5).
    * - 6
@@ -69,8 +69,8 @@ the CI run of commit af2dcda unless another run is named beside them.
        current into the summing nodes of the whole core, and the cells' output conductance
        from a second run with the summing nodes held (``doc/notes/model.md``).
      - Row ``model_agreement`` at tt with two seeds in ``signoff run`` (model bench). The model
-       and the static deck on the same netlist differ by at most 0.0091 LSB at any code with
-       either seed. The TIA's transfer alone bows INL by only 0.0002 LSB at tt and 0.0004 LSB at ss,
+       and the static deck on the same netlist differ by at most 0.0092 LSB at any code with
+       either seed. The TIA's transfer alone bows INL by only 0.0003 LSB at tt and 0.0007 LSB at ss,
        far less than the review's 0.13 to 0.17 LSB.
    * - 7
      - Kind models has no DRC or LVS, so the drawn array and its layout fault need a
@@ -103,8 +103,8 @@ the CI run of commit af2dcda unless another run is named beside them.
      - The sinks' thermal and flicker noise alone exceed their share at 125 °C with L = 2 µm.
      - low
      - Sink unit devices of L = 8 µm under one cascode.
-     - Row ``noise`` at every corner in ``signoff run``: 196.0 µV at tt, 200.2 µV at ss and
-       196.9 µV at ff.
+     - Row ``noise`` at every corner in ``signoff run``: 195.8 µV at tt, 200.0 µV at ss and
+       196.6 µV at ff.
    * - 11
      - The headroom budget placed the switch source at |Vgs|, but with the gate at 0 V it sits
        at VCM plus the on-drop or at |Vgs| at 0.8 µA, whichever is higher.
@@ -131,7 +131,7 @@ the CI run of commit af2dcda unless another run is named beside them.
        diode, so the fold sources follow the pair's current and fall to the sinks' current when
        the pair is off (``doc/notes/leed_ota.md``).
      - Own row ``start_up_late`` and row ``start_up`` at every corner in ``signoff run``
-       (powerup bench): 0.50, 0.02 and 1.06 mV at tt, ss and ff.
+       (powerup bench): 0.57, 0.26 and 0.98 mV at tt, ss and ff.
    * - 14
      - With the two mismatch seeds the output common mode sat up to 40 mV from VCM (0.866 V at
        tt, 0.926 V at ss), so a trimmed output at 0.39 or 1.41 V came that much nearer its rail.
@@ -144,14 +144,14 @@ the CI run of commit af2dcda unless another run is named beside them.
        diode and four behind a shared resistor, so the CMFB pair could lose most of its
        degeneration, and made the pair W=24 L=1. The plan was not reviewed again for it either.
      - Own row ``output_common_mode`` (codes 0, 128 and 255, both seeds, every corner, at most
-       20 mV) in ``signoff run``: at most 6.9 mV. ``make mc`` over 100 seeds at tt and ss:
-       mean + 3 sigma 7.8 and 8.5 mV.
+       20 mV) in ``signoff run``: at most 4.9 mV. ``make mc`` over 100 seeds at tt and ss, before
+       the bias, the sinks and the TIA were drawn: mean + 3 sigma 7.8 and 8.5 mV.
    * - 15
      - The CMFB fix raises the common-mode loop gain or loads the sense node, and the
        common-mode phase margin at ff had only 3° to spare.
      - medium
      - Rdeg and the pair were sized for the same crossover, and the sense capacitors grew to
-       8x8 µm. The margin at ff went from 48.0° to 50.3°, to 53.8° with the common-mode mend, and to 60.4° with the common-mode spread mend.
+       8x8 µm. The margin at ff went from 48.0° to 50.3°, to 53.8° with the common-mode mend, to 60.4° with the common-mode spread mend, and to 58.6° with every leaf drawn.
      - Row ``cm_phase_margin`` at every corner in ``signoff run`` (loop bench), and the
        crossings in ``doc/notes/crossings.md``.
    * - 16
@@ -198,7 +198,7 @@ the CI run of commit af2dcda unless another run is named beside them.
        line, so a full-scale step kicked VCASP by 54 mV and the DAC settled in 161 ns at ss.
      - high
      - A met2 shield on VDDA over each position's bottom rail (``doc/notes/leed_array_layout.md``).
-     - Row ``settling`` at every corner in ``signoff run`` on the extracted array. 63.4 ns at ss.
+     - Row ``settling`` at every corner in ``signoff run`` on the extracted array. 65.0 ns at ss.
 
 Review of the whole-macro plan
 ------------------------------
@@ -225,13 +225,14 @@ they are marked W12 to W15 here.
        reference gate is clamped too (``doc/notes/power_down.md``). The idle current is
        counted into VDDA, VDDD and IREF together with IREF fed by a pfet mirror, and the
        wake-up starts from the pin at that mirror's compliance.
-     - Row ``power_down_current`` at tt (0.0766 µA), ``power_down_current_corners``
+     - Row ``power_down_current`` at tt (0.0793 µA), ``power_down_current_corners``
        printed at every corner, and the fault ``iref_switch`` (the resistor tied to the pin,
        ahead of the switch) in ``signoff run`` (powerdown bench). Rows ``wake_up`` and
        ``wake_up_common_mode`` at every corner (wakeup bench), which starts from the pin at its
-       source's compliance: 7.08 µs at worst, at ss and TRIM 0. The CI run of af2dcda missed
-       ``iref_switch``, because its patch changed only the bias schematic, and the patch now
-       makes the same slip in the drawn bias (``doc/notes/faults.md``).
+       source's compliance: 7.07 µs at worst, at ss and TRIM 0. The CI run of af2dcda missed
+       ``iref_switch``, because its patch changed only the bias schematic. The patch now makes
+       the same slip in the drawn bias (``doc/notes/faults.md``), and the CI run of f932c7b
+       caught it with 10.09 µA at tt.
    * - W13
      - LVS of the whole macro with the logic from the Yosys netlist. The stock flow adds clock
        and hold buffers, ties, taps and decaps, so the drawn logic could never match.
@@ -255,8 +256,9 @@ they are marked W12 to W15 here.
        drawn loose and missed by the TIA's extracted phase-margin row.
      - low
      - The EN inverter pair, the IREF switch and the bias clamps sit in ``leed_bias``, and the
-       output pull-downs and the OTA's own clamps in ``leed_ota_core``. ``leed_tia`` holds
-       only Rf, Cf and wiring.
-     - The drawn ``leed_bias`` as Magic extracts it and the schematic
-       ``spice/leed_ota_core.spice``, which every whole-DAC bench in ``signoff run`` simulates.
-       Rows ``phase_margin`` and ``cm_phase_margin`` (loop bench) include the pull-downs.
+       output pull-downs and the OTA's own clamps in ``leed_ota_core``. Rf and Cf sit in
+       ``leed_feedback``, so ``leed_tia`` holds wiring only.
+     - The drawn ``leed_bias`` and ``leed_ota_core`` as Magic extracts them, which every
+       whole-DAC bench in ``signoff run`` simulates. Rows ``phase_margin`` and
+       ``cm_phase_margin`` (loop bench) and ``tia_phase_margin`` in ``signoff run
+       signoff/leed_tia.toml`` include the pull-downs.

@@ -8,14 +8,14 @@ semi-magic knight tour, so a process gradient spreads across every code instead 
 along it. A fully differential transimpedance amplifier with 20 kΩ feedback turns the 51 µA full
 scale into the output voltage, and a 5-bit trim sets the full scale in production.
 
-All figures below come from the CI run of commit af2dcda on 2026-12-24 (`.ci/run`, which runs
+All figures below come from the CI run of commit f932c7b on 2026-12-24 (`.ci/run`, which runs
 `signoff run` on `signoff/leed.toml`) unless a row names another run. The source column says what
 made each one:
 
-- **extracted**: transistors in ngspice, with the drawn leed_array, leed_bias and leed_sink as
-  Magic extracts them (capacitance only), the OTA core, its sense network and the TIA feedback on
-  the schematic, the estimated wire loads between the blocks (`spice/leed_wires.spice`), and the
-  logic as the kit's cells where a bench needs it
+- **extracted**: transistors in ngspice, with every analog leaf (leed_array, leed_bias, leed_sink,
+  leed_ota_core, leed_ota_sense and leed_feedback) as Magic extracts it (capacitance only), the
+  estimated wire loads between the leaves (`spice/leed_wires.spice`), and the logic as the kit's
+  cells where a bench needs it
 - **model**: `leed/model.py`, fed by block runs of the same netlist at the same corner and seed
 - **RTL** and **routed**: the logic's Icarus testbenches and its stock OpenROAD flow
 
@@ -59,31 +59,32 @@ TRIM is 16 unless a row says otherwise.
 | resolution | | 8 | | | bit | |
 | \|DNL\|, two seeds | 0.093 | 0.120, 0.110 | 0.141 | ≤ 0.5 | LSB | extracted, static |
 | \|INL\|, endpoint, two seeds | 0.181 | 0.218, 0.351 | 0.409 | ≤ 1.0 | LSB | extracted, static |
-| LSB at TRIM 16, two seeds | 7.54 | 7.82, 8.47 | 9.20 | | mV | extracted, static |
-| code error at 10 MS/s, end of each period | 0.058 | 0.061 | 0.064 | ≤ 1.0 | LSB | extracted, tran |
-| full-scale step settling to 0.5 LSB | 32.9 | 47.2 | 63.4 | ≤ 80 | ns | extracted, tran |
+| LSB at TRIM 16, two seeds | 7.55 | 7.83, 8.48 | 9.22 | | mV | extracted, static |
+| code error at 10 MS/s, end of each period | 0.058 | 0.061 | 0.067 | ≤ 1.0 | LSB | extracted, tran |
+| full-scale step settling to 0.5 LSB | 34.0 | 48.7 | 65.0 | ≤ 80 | ns | extracted, tran |
 | power, VDDA plus VDDD, at 10 MS/s | | 2.45 | | ≤ 4 at tt | mW | extracted, tran |
-| full scale untrimmed, against 2.04 V | −1.4 | +3.6 | +12.2 | printed | % | extracted, trim |
-| full scale after trim at the corner | +0.07 | +0.60 | +0.70 | ±1 | % | extracted, trim |
+| full scale untrimmed, against 2.04 V | −1.6 | +3.5 | +12.2 | printed | % | extracted, trim |
+| full scale after trim at the corner | −0.11 | +0.53 | +0.69 | ±1 | % | extracted, trim |
 | trim range down, TRIM 0 against 16 | −23.7 | −23.3 | −23.3 | ≤ −20 | % | extracted, trim |
 | trim range up, TRIM 31 against 16 | +21.9 | +21.9 | +22.4 | ≥ +20 | % | extracted, trim |
-| full-scale drift of a part trimmed at 27 °C | −2.6 | +0.6 | +8.9 | printed | % | extracted, trim |
-| the same on a poly-referenced IREF | −0.8 | +0.3 | +2.1 | printed | % | extracted, trim |
-| differential loop phase margin | 64.4 | 72.7 | 80.6 | ≥ 55 | ° | extracted, loop |
-| common-mode loop phase margin | 60.4 | 64.1 | 64.7 | ≥ 45 | ° | extracted, loop |
-| output noise, 10 Hz to 5 MHz, mid-code | 196.0 | 196.0 | 200.2 | ≤ 300 | µV rms | extracted, noise (`.noise` estimate) |
-| output common mode − VCM at codes 0, 128, 255, two seeds | 1.2 | 1.8, 5.8 | 6.9 | ≤ 20 | mV | extracted, static |
-| common-mode error after power-up | 0.02 | 0.50 | 1.06 | ≤ 20 | mV | extracted, powerup |
-| full scale right after power-up | 2.012 | 2.115 | 2.289 | 1.70 to 2.55 | V | extracted, powerup |
-| full scale within 0.5 LSB after the supply ramp starts | 5.69 | 5.98 | 6.18 | printed | µs | extracted, powerup |
-| full scale within 0.5 LSB after IREF arrives late | 5.53 | 5.71 | 5.79 | printed | µs | extracted, powerup |
-| idle current, EN low, CLK stopped, IREF connected | 0.0488 | 0.0766 | 20.8 | ≤ 1 at tt | µA | extracted, powerdown |
-| wake-up from EN rising to the full scale within 0.5 LSB | 5.60 | 6.93 | 7.08 | ≤ 10 | µs | extracted, wakeup |
-| output common mode − VCM after wake-up | 0.00015 | 0.49 | 1.06 | ≤ 20 | mV | extracted, wakeup |
-| model against transistor INL, per code, two seeds | | 0.0091, 0.0087 | | ≤ 0.2 at tt | LSB | model and extracted |
+| full-scale drift of a part trimmed at 27 °C | −2.6 | +0.5 | +8.7 | printed | % | extracted, trim |
+| the same on a poly-referenced IREF | −0.8 | +0.3 | +1.9 | printed | % | extracted, trim |
+| differential loop phase margin | 63.8 | 71.9 | 79.3 | ≥ 55 | ° | extracted, loop |
+| common-mode loop phase margin | 58.6 | 62.0 | 62.0 | ≥ 45 | ° | extracted, loop |
+| differential loop phase margin, TIA leaves extracted, bias, array and sinks on the schematic | 62.3 | 70.4 | 77.1 | ≥ 55 | ° | TIA leaves extracted, loop (`signoff/leed_tia.toml` in the same CI run) |
+| output noise, 10 Hz to 5 MHz, mid-code | 195.8 | 195.8 | 200.0 | ≤ 300 | µV rms | extracted, noise (`.noise` estimate) |
+| output common mode − VCM at codes 0, 128, 255, two seeds | 2.2 | 4.6, 2.4 | 4.9 | ≤ 20 | mV | extracted, static |
+| common-mode error after power-up | 0.26 | 0.57 | 0.98 | ≤ 20 | mV | extracted, powerup |
+| full scale right after power-up | 2.008 | 2.113 | 2.289 | 1.70 to 2.55 | V | extracted, powerup |
+| full scale within 0.5 LSB after the supply ramp starts | 5.70 | 5.98 | 6.18 | printed | µs | extracted, powerup |
+| full scale within 0.5 LSB after IREF arrives late | 5.53 | 5.70 | 5.78 | printed | µs | extracted, powerup |
+| idle current, EN low, CLK stopped, IREF connected | 0.0529 | 0.0793 | 21.3 | ≤ 1 at tt | µA | extracted, powerdown |
+| wake-up from EN rising to the full scale within 0.5 LSB | 5.60 | 6.93 | 7.07 | ≤ 10 | µs | extracted, wakeup |
+| output common mode − VCM after wake-up | 0.237 | 0.56 | 0.97 | ≤ 20 | mV | extracted, wakeup |
+| model against transistor INL, per code, two seeds | | 0.0092, 0.0089 | | ≤ 0.2 at tt | LSB | model and extracted |
 | full-scale shift with gradients, worst direction | 0.0046 | 0.0046 | 0.0046 | ≤ 0.2 | % | model |
-| SFDR, 0.9985 MHz full-scale tone, with gradients | 62.90 | 62.90 | 62.90 | ≥ 60, stretch | dBc | model |
-| tour over raster worst \|INL\|, with gradients | 0.3025 | 0.3025 | 0.3026 | ≤ 0.25, stretch | | model |
+| SFDR, 0.9985 MHz full-scale tone, with gradients | 62.90 | 62.90 | 62.91 | ≥ 60, stretch | dBc | model |
+| tour over raster worst \|INL\|, with gradients | 0.3022 | 0.3024 | 0.3024 | ≤ 0.25, stretch | | model |
 | logic testbench mismatches, unknown outputs after reset | | 0, 0 | | 0 | | RTL |
 | logic setup and hold slack, slow and fast corners, 5 % derate | | 76.3, 0.31 | | ≥ 0 | ns | routed |
 
@@ -100,18 +101,18 @@ through codes 0 and 255, with each code held 250 ns in one transient.
 ![INL and DNL against code](plots/inl_dnl.png)
 
 INL and DNL at tt, mismatch sample 1, extracted blocks (static bench). The model traces the same
-INL to within 0.0091 LSB at every code.
+INL to within 0.0092 LSB at every code.
 
 ![Full-scale steps](plots/step.png)
 
 Full-scale steps at tt from the clock edge that launches them, whole macro with its logic (tran
-bench). The full-scale steps settle to 0.5 LSB within 47.2 ns.
+bench). The full-scale steps settle to 0.5 LSB within 48.7 ns.
 
 ## Production trim
 
 The trim sets the differential full scale to 2.04 V at the tester's temperature. TRIM adds
 0.149 µA a code to the 7.74 µA that sets the cell current, so each code moves the full scale by
-about 1.47 % and TRIM 16 sits about 3.6 % above 2.04 V at tt. The procedure, which `leed/trim.py` runs on the transistors, is:
+about 1.47 % and TRIM 16 sits about 3.5 % above 2.04 V at tt. The procedure, which `leed/trim.py` runs on the transistors, is:
 
 1. Set TRIM to a candidate code and measure V(OUTP) − V(OUTN) at codes 0 and 255. The full scale
    is their difference.
@@ -125,49 +126,49 @@ IREF of the drift section, so its log lists both. The log of the tt run, trimmed
 
 ```
 target 2.04 V differential, trimmed at 27 C, measured at 27 C
-27 C ideal IREF trim  0  full scale 1.62055 V  from the gain 1.62057 V
-27 C ideal IREF trim  1  full scale 1.65163 V
-27 C ideal IREF trim  2  full scale 1.68250 V
-27 C ideal IREF trim  3  full scale 1.71358 V
-27 C ideal IREF trim  4  full scale 1.74378 V
-27 C ideal IREF trim  5  full scale 1.77486 V
-27 C ideal IREF trim  6  full scale 1.80575 V
-27 C ideal IREF trim  7  full scale 1.83684 V
-27 C ideal IREF trim  8  full scale 1.86682 V
-27 C ideal IREF trim  9  full scale 1.89792 V
-27 C ideal IREF trim 10  full scale 1.92882 V
-27 C ideal IREF trim 11  full scale 1.95992 V
-27 C ideal IREF trim 12  full scale 1.99014 V
-27 C ideal IREF trim 13  full scale 2.02125 V
-27 C ideal IREF trim 14  full scale 2.05216 V
-27 C ideal IREF trim 15  full scale 2.08328 V
-27 C ideal IREF trim 16  full scale 2.11384 V  from the gain 2.11387 V
-27 C ideal IREF trim 17  full scale 2.14497 V
-27 C ideal IREF trim 18  full scale 2.17590 V
-27 C ideal IREF trim 19  full scale 2.20703 V
-27 C ideal IREF trim 20  full scale 2.23728 V
-27 C ideal IREF trim 21  full scale 2.26842 V
-27 C ideal IREF trim 22  full scale 2.29936 V
-27 C ideal IREF trim 23  full scale 2.33051 V
-27 C ideal IREF trim 24  full scale 2.36054 V
-27 C ideal IREF trim 25  full scale 2.39170 V
-27 C ideal IREF trim 26  full scale 2.42266 V
-27 C ideal IREF trim 27  full scale 2.45382 V
-27 C ideal IREF trim 28  full scale 2.48409 V
-27 C ideal IREF trim 29  full scale 2.51526 V
-27 C ideal IREF trim 30  full scale 2.54623 V
-27 C ideal IREF trim 31  full scale 2.57741 V  from the gain 2.57745 V
-27 C poly IREF trim  8  full scale 1.89047 V
-27 C poly IREF trim 12  full scale 2.01533 V
-27 C poly IREF trim 13  full scale 2.04682 V
-27 C poly IREF trim 14  full scale 2.07812 V
-27 C poly IREF trim 16  full scale 2.14057 V
-chosen trim code 14 at 27 C, residual +0.596 %
-chosen trim code 14 at 27 C, residual at 27 C +0.596 %
-poly-referenced IREF: chosen trim code 13 at 27 C, residual at 27 C +0.334 %
+27 C ideal IREF trim  0  full scale 1.61943 V  from the gain 1.61945 V
+27 C ideal IREF trim  1  full scale 1.65048 V
+27 C ideal IREF trim  2  full scale 1.68134 V
+27 C ideal IREF trim  3  full scale 1.71239 V
+27 C ideal IREF trim  4  full scale 1.74257 V
+27 C ideal IREF trim  5  full scale 1.77363 V
+27 C ideal IREF trim  6  full scale 1.80450 V
+27 C ideal IREF trim  7  full scale 1.83557 V
+27 C ideal IREF trim  8  full scale 1.86553 V
+27 C ideal IREF trim  9  full scale 1.89660 V
+27 C ideal IREF trim 10  full scale 1.92748 V
+27 C ideal IREF trim 11  full scale 1.95856 V
+27 C ideal IREF trim 12  full scale 1.98876 V
+27 C ideal IREF trim 13  full scale 2.01985 V
+27 C ideal IREF trim 14  full scale 2.05074 V
+27 C ideal IREF trim 15  full scale 2.08184 V
+27 C ideal IREF trim 16  full scale 2.11238 V  from the gain 2.11241 V
+27 C ideal IREF trim 17  full scale 2.14348 V
+27 C ideal IREF trim 18  full scale 2.17439 V
+27 C ideal IREF trim 19  full scale 2.20550 V
+27 C ideal IREF trim 20  full scale 2.23573 V
+27 C ideal IREF trim 21  full scale 2.26685 V
+27 C ideal IREF trim 22  full scale 2.29777 V
+27 C ideal IREF trim 23  full scale 2.32889 V
+27 C ideal IREF trim 24  full scale 2.35891 V
+27 C ideal IREF trim 25  full scale 2.39004 V
+27 C ideal IREF trim 26  full scale 2.42098 V
+27 C ideal IREF trim 27  full scale 2.45212 V
+27 C ideal IREF trim 28  full scale 2.48237 V
+27 C ideal IREF trim 29  full scale 2.51352 V
+27 C ideal IREF trim 30  full scale 2.54447 V
+27 C ideal IREF trim 31  full scale 2.57563 V  from the gain 2.57566 V
+27 C poly IREF trim  8  full scale 1.88916 V
+27 C poly IREF trim 12  full scale 2.01393 V
+27 C poly IREF trim 13  full scale 2.04540 V
+27 C poly IREF trim 14  full scale 2.07668 V
+27 C poly IREF trim 16  full scale 2.13908 V
+chosen trim code 14 at 27 C, residual +0.527 %
+chosen trim code 14 at 27 C, residual at 27 C +0.527 %
+poly-referenced IREF: chosen trim code 13 at 27 C, residual at 27 C +0.265 %
 ```
 
-The chosen codes are 14 at tt, 9 at ss and 17 at ff, with residuals of +0.60, +0.70 and +0.07 %.
+The chosen codes are 14 at tt, 9 at ss and 17 at ff, with residuals of +0.53, +0.69 and −0.11 %.
 
 ![Full scale against trim code](plots/trim.png)
 
@@ -177,10 +178,10 @@ Full scale against trim code at the three corners, each at its own temperature (
 
 The powerup bench ramps VDDA and VDDD from 0 V in 1 µs, once with IREF and VCM present and once
 with IREF and then VCM arriving after the supplies. The OTA and its common-mode loop start
-without help in both cases, and the output common mode comes within 1.1 mV of VCM at every
+without help in both cases, and the output common mode comes within 1.0 mV of VCM at every
 corner. The cell bias VBP, which drives the gates of the whole array, is the slow node, so the
-full scale is within 0.5 LSB of its final value 5.69 to 6.18 µs after the supply ramp starts, or
-5.53 to 5.79 µs after a late IREF arrives. Codes can be relied on from 6.2 µs after both the
+full scale is within 0.5 LSB of its final value 5.70 to 6.18 µs after the supply ramp starts, or
+5.53 to 5.78 µs after a late IREF arrives. Codes can be relied on from 6.2 µs after both the
 supplies and IREF are present.
 
 ## Power-down
@@ -192,9 +193,9 @@ the bias, and the logic takes CODE again from the third rising CLK edge, as afte
 
 | Parameter | tt | ss | ff | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| idle current into VDDA, VDDD and IREF | 0.0766 | 0.0488 | 20.8 | ≤ 1 at tt | µA | extracted, powerdown |
-| wake-up to the full scale within 0.5 LSB, TRIM 16 and 0 | 5.81, 6.93 | 5.92, 7.08 | 5.60, 6.65 | ≤ 10 | µs | extracted, wakeup |
-| output common mode − VCM after wake-up | 0.49 | 0.003 | 1.06 | ≤ 20 | mV | extracted, wakeup |
+| idle current into VDDA, VDDD and IREF | 0.0793 | 0.0529 | 21.3 | ≤ 1 at tt | µA | extracted, powerdown |
+| wake-up to the full scale within 0.5 LSB, TRIM 16 and 0 | 5.80, 6.93 | 5.91, 7.07 | 5.60, 6.65 | ≤ 10 | µs | extracted, wakeup |
+| output common mode − VCM after wake-up | 0.56 | 0.24 | 0.97 | ≤ 20 | mV | extracted, wakeup |
 
 The idle current at ff was traced, on the design before the common-mode spread mend, to the
 off-state leakage of the OTA's lvt output loads, about 10 µA each at 125 °C, and was not traced
@@ -203,31 +204,31 @@ which scales with the trim current, pulls VBP down from VDDA.
 
 ## Full-scale drift and the IREF
 
-With a flat 10 µA IREF, a part trimmed at 27 °C drifts by −2.6 % at −40 °C and +8.9 % at 125 °C,
+With a flat 10 µA IREF, a part trimmed at 27 °C drifts by −2.6 % at −40 °C and +8.7 % at 125 °C,
 because the full scale is IREF times a res_high_po feedback resistor, whose body rises by about
 514 ppm/K. An SoC reference that forces a band-gap voltage across a res_high_po of its own and
 mirrors that current into IREF makes IREF fall as Rf rises, so the product holds. On such an
-IREF the same parts drift by −0.8 % and +2.1 % (the trim bench's second IREF, 1.2 V across
+IREF the same parts drift by −0.8 % and +1.9 % (the trim bench's second IREF, 1.2 V across
 about 120 kΩ of res_high_po). The rest at 125 °C has not been separated. The resistor heads,
 whose tempco weighs differently in the short Rf and the long reference resistor, and the drift
 of the mirror ratios are the candidates (`notes/full_scale_drift.md`).
 
 ## Noise
 
-The output noise is 196.0 µV rms at tt over 10 Hz to 5 MHz at mid-code, and 200.2 µV rms at worst
+The output noise is 195.8 µV rms at tt over 10 Hz to 5 MHz at mid-code, and 200.0 µV rms at worst
 (ss). Both this figure and the model's are estimates from ngspice's `.noise`, because ngspice has
 no periodic noise analysis and its devices are silent in a transient, so the switching of the
 cells is not in them. The model builds the total from each block's noise and the transimpedance:
 
 | Block | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| sinks | 143.3 | 148.5 | 141.7 | µV rms |
-| unit cells | 118.7 | 122.1 | 117.6 | µV rms |
-| feedback resistors | 54.0 | 49.6 | 59.6 | µV rms |
-| OTA with its CMFB | 29.5 | 24.7 | 36.3 | µV rms |
+| sinks | 143.1 | 148.5 | 141.4 | µV rms |
+| unit cells | 118.6 | 122.0 | 117.4 | µV rms |
+| feedback resistors | 54.0 | 49.6 | 59.5 | µV rms |
+| OTA with its CMFB | 29.5 | 24.7 | 36.4 | µV rms |
 | bias | 3.6 | 4.1 | 3.2 | µV rms |
-| model total | 196.00 | 200.14 | 196.94 | µV rms |
-| transistor `.noise` | 196.00 | 200.15 | 196.95 | µV rms |
+| model total | 195.80 | 200.01 | 196.58 | µV rms |
+| transistor `.noise` | 195.81 | 200.03 | 196.59 | µV rms |
 
 Model runs without mismatch. The bias noise is common mode at mid-code, which is why it hardly
 shows.
@@ -236,9 +237,14 @@ shows.
 
 ![Loop gain](plots/loop.png)
 
-Differential loop gain of the TIA at mid-code with the array, sinks and 2 pF loads, at the three
-corners (loop bench, double injection at the OTA outputs). The phase margin is 180° plus the
-phase where the gain crosses 0 dB.
+Differential loop gain of the TIA at mid-code with the array, sinks, the estimated wire loads of
+`spice/leed_wires.spice` and 2 pF loads, at the three corners (loop bench, double injection at
+the OTA outputs). The phase margin is 180° plus the phase where the gain crosses 0 dB, with that
+phase taken modulo 360 into (−360°, 0°].
+
+The locked row `tia_phase_margin` of `signoff/leed_tia.toml` runs the same deck with the three
+TIA leaves extracted and the bias, array and sinks on the schematic. In the same CI run it gave
+70.4° at tt, 77.1° at ss and 62.3° at ff.
 
 ## Gradients
 
@@ -264,6 +270,9 @@ reference sees the mean cell under a linear or quadratic gradient.
 | leed_array | 254 × 253 | 64262 | `layout/leed_array.tcl` |
 | leed_bias | 61.8 × 145.4 | 8980 | `layout/leed_bias.tcl` |
 | leed_sink | 99.5 × 38.1 | 3787 | `layout/leed_sink.tcl` |
+| leed_ota_core | 104.4 × 115.7 | 12083 | `layout/leed_ota_core.tcl` |
+| leed_ota_sense | 21.65 × 41.70 | 902.7 | `layout/leed_ota_sense.tcl` |
+| leed_feedback | 22.05 × 57.6 | 1270.1 | `layout/leed_feedback.tcl` |
 
 ![Drawn bias](leed_bias.png) ![Drawn sinks](leed_sink.png)
 
@@ -272,8 +281,19 @@ units, the 4/4 IBP units and the pfet mirror) in its own common-centroid block w
 the power-down devices along its edges. The sinks interleave the units of both sides in twelve
 rows, with dummies at the row ends and the two cascodes mirrored about the centre line.
 
+![Drawn TIA leaves](leed_tia.png)
+
+The TIA is drawn as three leaves, from the left the OTA core, its sense network and the feedback
+network, and leed_tia holds only the wiring between them. In the core every row is centred on
+the OTA's axis with the OUTN side the mirror image of the OUTP side, and the input pair with its
+replica, the fold units and the tails each share one centroid between dummies. The sense network
+interleaves eight res_high_po segments a side in one row with the MIM top plates on CMS, and the
+feedback network holds each side's Rf as four interleaved segments and its Cf as one MIM, placed
+so that a linear or quadratic gradient along either row cancels between the sides.
+
 ## Plots
 
 `doc/plots.py` makes the plots from a `signoff run` spec folder (`make plots`, which needs
-matplotlib), and `layout/plot.py` the picture of the array (`make doc/leed_array.png`). The plots
-above come from the CI run of commit af2dcda.
+matplotlib), and `layout/plot.py` the pictures of the drawn blocks (`make doc/leed_array.png`, and
+`make doc/leed_tia.png` for the three TIA leaves). The plots above come from the CI run of commit
+f932c7b.

@@ -9,7 +9,7 @@ and trim lines) or 100 Ohm (clock, reset and code) with 1 ns edges, and each out
 |---|---|---|---|
 | static | `tb/static.sp` | analog core at TRIM 16, switch lines from sources, one transient holding each code 250 ns, then an operating point at TRIM 31 | `inl_lsb`, `dnl_lsb`, `lsb_mv`, `out_cm_err_mv` (codes 0, 128 and 255), bias and headroom voltages |
 | tran | `tb/tran.sp` | whole macro with its logic, reset, then 0, 255, 0 (three periods each), 3, 4, 127, 128, 251, 252 at 10 MS/s | `err_lsb`, `settle_ns`, `power_mw` |
-| loop | `tb/loop.sp` | loop gain broken at the OTA outputs, differential and common mode, by voltage and current injection | `pm_deg`, `cm_pm_deg` |
+| loop | `tb/loop.sp` | loop gain broken at the OTA outputs, differential and common mode, by voltage and current injection, with the array at mid-code, the sinks, the sense and feedback networks and 2 pF on the load side; the phase at each crossing is taken modulo 360 into (-360, 0]; also the bench `tia` of `signoff/leed_tia.toml` | `pm_deg`, `cm_pm_deg` |
 | noise | `tb/noise.sp` | `.noise` of V(OUTP, OUTN) at mid-code, 10 Hz to 5 MHz | `vn_uv` |
 | powerup | `tb/powerup.sp` | supplies ramp in 1 us, then mid-code, code 0 and code 255; once with IREF and VCM present, once with them arriving after the supplies | `vcm_err_mv`, `fs_v`, `late_vcm_err_mv`, `vbp_settle_us` (late run, from IREF's arrival at 1.1 us until VBP stays within 2 mV of its value at 6.9 us) |
 | powerdown | `tb/powerdown.sp` | whole macro with its logic, EN falls while codes run at 10 MS/s, then CLK stops; TRIM 16 | `idle_ua` (VDDA, VDDD and IREF together, 2 to 2.5 us), its three parts, `iref_off_v`, `off_out_v` |
@@ -24,8 +24,9 @@ and trim lines) or 100 Ohm (clock, reset and code) with 1 ns edges, and each out
 
 The decks that hold leed_analog or leed instance the estimated wire loads of
 `spice/leed_wires.spice` on the macro's inner nets by their flattened names (for example
-`xdac.xcore.VBP`), so the schematic in `spice/leed.spice` holds instances alone. The loads stand
-for the runs between the blocks, which no drawing covers until the macro is assembled.
+`xdac.xcore.VBP`), so the schematic in `spice/leed.spice` holds instances alone. The loop deck,
+which builds its own TIA from the leaves, instances the same loads on its own nets. The loads
+stand for the runs between the blocks, which no drawing covers until the macro is assembled.
 
 The static figures come from `leed/measure.py static` on the data that the deck writes, and the
 transient figures from `leed/measure.py tran`. The error of a code is read at the end of its
@@ -77,3 +78,9 @@ full-scale step until the output stays within half an LSB of its value at the en
   powerdown --corner ss_m40C_1v70 --samples 0`, schematic with the extracted array, alone beside
   one other simulation). The tran deck keeps KLU, because its clock runs throughout and KLU is
   there about three times faster.
+- The loop deck carried its own first-cut wire loads (40 fF on each summing node, 60 fF on VBP
+  and VCASP, 30 fF on each output) apart from `spice/leed_wires.spice`, which holds 10 fF on the
+  summing nodes. It now instances the shared loads. At ss_m40C_1v70_rc_low, with every analog
+  leaf drawn, the old loads give 65.40 deg differential and 53.68 deg common-mode margin and the
+  shared ones 65.16 and 53.22 deg (`signoff sim signoff/crossings/leed_crossings.toml loop` at
+  1455d96 and its run.sp with the old loads added back), so the change costs no margin.

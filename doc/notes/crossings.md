@@ -137,6 +137,49 @@ as `make crossings` now runs them. Both rows hold at every crossing.
 The whole-DAC benches of R10 to R13 were not rerun with the drawn bias, the drawn sinks and the
 VBP diode inside the array.
 
+## Every analog leaf drawn at the crossings
+
+With the OTA core, its sense network and the feedback network drawn, every analog device of the
+whole-DAC benches is simulated as Magic extracts it. R16 reran the loop at the six crossings, and
+R17 tran and powerup at the two crossings that threaten them most, on d42c705 (the drawn leaves
+as merged, with the loop deck's phase taken modulo 360). The loop ran without mismatch and with
+seeds 1 and 2, and the table gives the least of the three. Every figure meets its limit unless it
+is marked missed.
+
+| Bench | Figure | Limit | ss_m40C_1v70 | ff_125C_1v70 | ss_m40C_1v70_rc_low | ss_125C_1v90_rc_low | ff_125C_1v90_rc_high | ff_125C_1v70_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| loop, R16 | pm_deg | >= 55 | 79.3 | 62.8 | 65.2 | 61.8 | 77.0 | 76.0 |
+| loop, R16 | cm_pm_deg | >= 45 | 61.9 | 57.7 | 53.2 | 56.3 | 66.6 | 65.8 |
+| tran, R17 | err_lsb | <= 1 | | | 0.062 | | | 0.062 |
+| tran, R17 | settle_ns | <= 80 | | | 36.6 | | | 66.5 |
+| tran, R17 | power_mw | <= 4 at tt | | | 2.14 | | | 2.31 |
+| powerup, R17 | vcm_err_mv | <= 20 | | | 0.24 | | | 0.72 |
+| powerup, R17 | fs_v | 1.70 to 2.55 | | | 1.734 | | | 2.605 missed |
+| powerup, R17 | fs_settle_us | printed | | | 6.11 | | | 5.87 |
+| powerup, R17 | fs_settle_late_us | printed | | | 5.72 | | | 5.67 |
+
+Against the schematic leaves the lowest margins fell by a degree or two. At
+ss_m40C_1v70_rc_low the common-mode margin went from 55.6 deg (R13, schematic OTA after the
+common-mode spread mend) to 53.2 deg and the differential one from 66.2 to 65.2 deg, and at
+ss_125C_1v90_rc_low from 58.7 and 62.7 to 56.3 and 61.8 deg. The 47.6 deg often quoted for
+ss_m40C_1v70_rc_low is R1's, before the common-mode mend. Settling at ff_125C_1v70_rc_high
+moved from 65.9 ns (R11) to 66.5 ns, and the start-up full scale there from 2.617 to 2.605 V,
+still above its window (`crossing_start_up_full_scale` in `signoff/pending`).
+
+- R16: `signoff sim signoff/crossings/leed_crossings.toml loop --corner
+  ss_m40C_1v70,ff_125C_1v70,ss_m40C_1v70_rc_low,ss_125C_1v90_rc_low,ff_125C_1v90_rc_high,ff_125C_1v70_rc_high
+  --samples 2 -j 2 --out build/signoff/crossings.short` (8 min beside the mismatch runs of
+  `make mc`).
+- R17: `signoff sim signoff/crossings/leed_crossings.toml powerup tran --corner
+  ff_125C_1v70_rc_high,ss_m40C_1v70_rc_low --samples 0 -j 2 --out build/signoff/crossings.long`
+  (28 min, beside the same).
+
+The rest of `make crossings` (static and trim at the six crossings, powerdown and wakeup at the
+two, and the bias and sink benches) was not rerun on the drawn TIA. The drawn leaves change the
+OTA's parasitics and not its DC operating point, except for the sense network's split resistors
+and XRdeg at L=0.52, which the whole-DAC static and trim rows of the CI run cover at the
+project's corners.
+
 ## Results
 
 Runs, from the project's root, with the bias as it was before the mend below:

@@ -6,7 +6,8 @@ must catch it. The product carries no switch for any of them.
 
 | Fault | Configuration | The slip | Caught by |
 |---|---|---|---|
-| `miller_capacitor` | `leed.toml` | a Miller capacitor of the OTA on the wrong node | row `phase_margin` |
+| `miller_capacitor` | `leed.toml` | the OUTP side's Miller capacitor left out of the schematic and the drawn core | row `phase_margin` |
+| `feedback_crossed` | `leed_tia.toml` | in the drawn feedback network, a link of the SUMP chain lands on an N segment | LVS |
 | `two_lsb_cell` | `leed_array.toml` | the binary slot draws the second unit of its 2-LSB leg idle, so the leg has one device | row `array_dnl` |
 | `iref_switch` | `leed.toml` | the reference resistor tied to the IREF pin ahead of the series switch, in the schematic and the drawn bias alike | row `power_down_current` |
 | `decoder_threshold` | `leed.toml` | thermometer line 32 turns on at level 33 in the RTL | row `logic_bench` |
@@ -54,3 +55,24 @@ a patched copy).
 In the CI run of d2a154a, `iref_switch` gave 10.08 µA at tt against the limit of 1 µA, and
 `two_lsb_cell` gave |DNL| of 1.10 to 1.15 LSB on the array alone at the three corners with both
 seeds. The faults of `signoff/leed.toml` took 428 s and those of `signoff/leed_array.toml` 505 s.
+
+## Faults moved by the drawn TIA
+
+- `miller_capacitor` wired the OUTP side's Miller capacitor from foldp in the schematic alone.
+  With the core drawn, no whole-DAC bench simulates that schematic, so the slip would have been
+  LVS's to catch and the loop row would have missed it, as `iref_switch` did with the bias. The
+  core's channel router places its columns from the nets, so the same rewiring is no short patch
+  of `layout/leed_ota_core.tcl`. The fault now leaves XCcp out of the schematic and the drawing
+  alike and rebuilds the layout.
+- With that patch the loop deck printed a phase margin of 349.0 deg at tt and the row passed.
+  The uncompensated side lifts the loop's phase through zero before the crossing at 249 MHz,
+  where the phase read +169.0 deg, and the deck added 180 to it. The deck now takes the phase
+  at each crossing modulo 360 into (-360, 0], so the same run prints -11.0 deg and the row fails
+  (scratch copy of 1455d96, `signoff sim signoff/leed.toml loop --corner tt_27C_1v80`). The
+  unpatched design prints the same margins as before, because its phases at the crossings lie
+  between -180 and 0.
+- `feedback_crossed` is new with the drawn feedback network. Rf of both sides is interleaved in
+  one row (`doc/notes/leed_feedback.md`), so a link that lands one segment over joins the two
+  chains. LVS reports 4 resistors against 2 and 7 nets against 5 (scratch copy, `--only lvs`).
+  Swapping two segments' places without their links would keep the netlist, and only a
+  mismatch figure could see it.

@@ -69,6 +69,11 @@ net that reaches more than one half channel has one met3 column, placed where it
 track. Every port column rises on met4 to a pin row above the ring. The cell measures 61.8 by
 145.4 um (8980 um², the `leed_bias.area_um2` figure), pins included. `doc/leed_bias.png` is
 drawn from the GDS by `layout/plot.py` (`make doc/leed_bias.png`).
+The row builder and the channel router are shared with the OTA core in `layout/rows.tcl`. The
+first shared version moved the VBN column from x = 13.37 to 14.17 um, because the OTA's contact
+arithmetic for fingered devices rounds single fingers differently and the bias's column
+placement breaks a cost tie on that rounding. Single-finger devices keep the bias's arithmetic,
+and a KLayout XOR then found both drawings unchanged on every layer, with the same labels.
 
 ### Floorplan
 

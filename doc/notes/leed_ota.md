@@ -35,7 +35,7 @@ summing nodes at the output common mode.
   node made by an lvt follower on VCM, so the sinks and the CMFB tails mirror vbn at the same
   Vds at every corner (see "Output common mode across corners").
 - The CMFB tails are one sink each (W=112 L=2, 66 uA), the pair is W=24 L=1 and Rdeg
-  (res_high_po W=1.41 L=0.5) is about 0.4 kOhm. The common-mode crossover is 18 MHz at ss and
+  (res_high_po W=1.41 L=0.52) is about 0.4 kOhm. The common-mode crossover is 18 MHz at ss and
   22 MHz at tt and ff (see "Common-mode spread mend"). The VCM side's diode is seven units at half width, the current density of the
   diode side, so both halves of the pair run at the same Vds.
 - The replica pair is W=17, a little wider than half the main pair, because its drains sit
@@ -108,7 +108,7 @@ of a group is the full error less the error without that group's mismatch. The r
 | Main tail against the replica tail | Xtail, Xrtail | 1.7 mV | 2.35 mV | 0.13 |
 | Sinks against the CMFB tails | Xsp, Xsn, Xcmta, Xcmtb | 1.7 mV | 2.42 mV | 0.14 |
 | CMFB pair Vt offset | Xcma, Xcmb | 2 mV | 2.86 mV | 0.19 |
-| Sense resistor ratio | XRsp, XRsn of leed_ota_sense | 2.5 mV | 1.18 mV | 0.03 |
+| Sense resistor ratio | XRsp, XRsn of leed_ota_sense (one piece a side then, eight segments since it was drawn) | 2.5 mV | 1.18 mV | 0.03 |
 | All other devices | bias, array, leed_sink, cascodes, pairs, output stage | | 0.76 mV | 0.01 |
 | Output common-mode error | | | 6.58 mV | 1 |
 
@@ -531,9 +531,206 @@ shares were not separated.
   has only 0.22 V at ss, which must cover both the catch's margin in normal operation and its
   headroom when active.
 
+## Layout
+
+The core is drawn by `layout/leed_ota_core.tcl`, a Magic script in the style of
+`layout/leed_bias.tcl`: every device comes from the kit's generators, the devices stand in rows
+with their diffusion on one baseline and their gates contacted on top, sources and drains drop
+on met1 to met2 tracks in the channel below, gates rise to tracks in the channel above, and a
+net that reaches more than one half channel gets one met3 column. Every port rises on met4 to a
+pin row above the ring. Two things are new. A wide device is one cell of several fingers (nf),
+whose source and drain contacts all drop to their tracks and whose gate contacts are joined by a
+met1 bar. Every row is centred on the OTA's axis, with the OUTP side on the left and the OUTN
+side its mirror image on the right.
+The row builder and the channel router are shared with the bias in `layout/rows.tcl`.
+
+The cell measures 104.4 by 115.7 um, 12083 um² (the `leed_ota_core.area_um2` figure), pins
+included. `doc/leed_tia.png` shows it beside the sense and feedback networks (`make
+doc/leed_tia.png`, by `layout/plot.py`). The script runs in about 2 s.
+
+### Floorplan
+
+From the bottom edge up:
+
+| Row | Contents |
+|---|---|
+| 1, 2 | sinks Xsp, Xsn and CMFB tails Xcmta, Xcmtb, 28/2 units of four fingers of 7 um |
+| 3 | tail Xtail and replica tail Xrtail, 28/2 units of two fingers of 14 um |
+| 4 | Rslow, then Xnb3, Xnb1 with Xoffb beside it, Xnb4, Xnbr, Xnb2, Xnbf, the CMFB pair and Rdeg |
+| 5 | Xoffp, Xop, XRzp and Xscp, the input quad, then Xscn, XRzn, Xon and Xoffn as their mirror image |
+| 6 | fold sources and CMFB diode units, 14/1.4 as two fingers of 7 um |
+| 7 | Xcp, the diode cascodes Xpcb and Xpca, the half-width diode units Xpda, Xcn |
+| 8 | Xlp, the pfet bias (Xpb3, Xpb5, Xpb4 with Xoffl beside it, Xpb1, Xpb0, Xpb2), Xln |
+
+The Miller capacitors stand at the left and right edges beside rows 7 and 8, which are the
+narrowest, XCcp on the OUTP side and XCcn on the OUTN side as its mirror image, so both
+bottom-plate contact strips face the axis. Each top plate is reached on met4
+from its met3 column, and each bottom plate is joined by its own met3 column. The three pfet
+rows share one nwell, tied to VDDA by an ntap at each row's start and an ntap strip above each
+row. Every nfet row has a ptap at its start and a ptap strip above it that runs out to the VSS
+ring on li, and the ring is joined to the VSS column at the bottom.
+
+The wide devices are drawn as fingers, or as parallel devices where the generator cannot
+finger them. LVS merges both, so the schematic keeps its sizes.
+
+| Device | Drawn as |
+|---|---|
+| Xtail | 8 units of 2 x 14/2 |
+| Xrtail | 4 units of 2 x 14/2 |
+| Xsp, Xsn, Xcmta, Xcmtb | 4 units of 4 x 7/2 each |
+| Xnbr | 4 x 8.55/2 |
+| Xnb1, Xnb3, Xnb4 | 2 x 8/2 each |
+| Xinp, Xinn | 4 parallel 7.5/0.5 each |
+| Xrp, Xrn | 2 parallel 8.5/0.5 each |
+| Xcma, Xcmb | 2 units of 2 x 6/1 each |
+| Xscp, Xscn | 4 x 7/0.5 each |
+| Xop, Xon | 5 parallel 8/0.25 each |
+| Xcp, Xcn | 5 x 7/0.5 each |
+| Xlp, Xln | 20 x 8/0.5 each |
+| Xfp_*, Xfn_*, Xpdb_* | 2 x 7/1.4 each |
+| Xpcb_* | 2 x 5/0.5 each |
+
+Xop and Xon are parallel single fingers because the generator staggers the gate contacts of
+L=0.25 fingers between top and bottom, and the rows take gates on top only. The other devices
+are single fingers of their schematic size.
+
+### Matching groups
+
+Dummies have every terminal on VSS (VDDA in the fold row), so LVS drops them.
+
+| Group | Row | Order, left to right |
+|---|---|---|
+| sinks A, B and CMFB tails C, E | 1, 2 | D A C A E E B C B D, then D C A E A B E B C D |
+| tail T and replica tail R | 3 | D T R T T R T T R T T R T D |
+| CMFB pair, Xcma A and Xcmb B | 4 | D A B B A D |
+| input pair P, N and replica R (Xrp), Q (Xrn) | 5 | D P N R Q N P P N Q R N P D |
+| fold units and diode units | 6 | X P N d N P d p n d n d p d p n d N P d P N X |
+
+In the fold row, p and n are the fast fold units (Xfp_1..3, Xfn_1..3, gate vcmfb), P and N
+the slow ones (Xfp_4..7, Xfn_4..7, gate vslow) and d the diode units. Each unit's mirror image
+about the axis is its other side's twin, and the fast units, the slow units and the diode units
+each share the row's centre as their centroid. The sinks and the CMFB tails share one centroid
+in each row, and Xsp and Xsn are mirror images. The input quad is one row in which the pair and
+its replica share one centroid. The second net of each differential pair (INN, OUTN, foldn,
+x1n, zn, sn) takes the mirror image of its twin's column.
+
+### Ports
+
+Every port is labelled on met4 in the pin row above the ring, at y = 112.3 um, in the
+schematic's order.
+
+| Port | x (um) | | Port | x (um) |
+|---|---|---|---|---|
+| VDDA | 26.5 | | CMS | 77.8 |
+| VSS | 74.1 | | VCM | 72.6 |
+| INP | 41.8 | | IBO | 53.0 |
+| INN | 57.6 | | OFF | 55.2 |
+| OUTP | 28.3 | | ENA | 49.2 |
+| OUTN | 71.2 | | | |
+
+The axis is at x = 49.7 um.
+
+### Results
+
+`signoff run build/tia_mine.toml` on commit 36c229b ended SIGNOFF PASS: DRC clean (the kit's
+KLayout deck and Magic's full rules), LVS matched, extraction done, and tia_phase_margin met at
+the three corners. The scratch configuration includes `signoff/leed_tia.limits.toml`, lists
+leed_ota_core alone with its layout and runs `tb/loop.sp`, so leed_ota_sense, leed_feedback,
+the bias, the array and the sinks are schematics there. It also carries the crossing corner
+ss_m40C_1v70_rc_low, which `signoff sim build/tia_mine.toml tia --corner ss_m40C_1v70_rc_low
+--samples 0` ran on the same commit. The schematic columns are the same runs with the core's
+layout taken away, all without mismatch.
+
+| Corner | pm_deg schematic | pm_deg extracted | cm_pm_deg schematic | cm_pm_deg extracted |
+|---|---|---|---|---|
+| tt_27C_1v80 | 71.5 | 70.5 | 61.7 | 59.6 |
+| ss_m40C_1v70 | 79.0 | 77.2 | 61.0 | 58.4 |
+| ff_125C_1v90 | 63.1 | 62.4 | 58.2 | 56.4 |
+| ss_m40C_1v70_rc_low | 63.6 | 62.4 | 51.3 | 48.9 |
+
+The limits are 55 deg for pm_deg and the whole DAC's 45 deg for cm_pm_deg, so the crossing
+corner leaves 3.9 deg of common-mode margin. The drawn core also went into the whole-DAC loop
+bench at the crossing corner, with the drawn array, bias and sinks (`signoff sim` of a scratch
+configuration that includes `signoff/crossings/leed_crossings.toml` and names the core's
+layout, `loop --corner ss_m40C_1v70_rc_low --samples 0`, same commit). It gave 65.2 deg of
+pm_deg and 53.3 deg of cm_pm_deg there, against 66.2 and 55.4 deg with the core's schematic.
+
+The extracted wiring on the nets that set the margins, from the same run's netlist:
+
+| Net | Wiring | Largest parts |
+|---|---|---|
+| foldp, foldn | 59, 58 fF | 20 and 10 fF to VDDA, 10 fF between them |
+| x1p, x1n | 58, 57 fF | 31 fF each to zp, zn |
+| tail, rtail | 65, 39 fF | 21 and 7 fF to VSS, 19 and 12 fF to vbn |
+| vcmfb | 117 fF | 37 fF to VDDA, 17 fF to cmrb |
+| vslow | 53 fF | 27 fF to VDDA |
+| INP, INN | 15, 16 fF | |
+| CMS | 12 fF | 6 fF to VSS |
+
+The 31 fF between x1p and zp matches met4 over the MIM's met3 plate, which the extraction
+appears to count beside the MIM device. It adds to Cc.
+
+### Failures met
+
+- XRdeg at l=0.5 failed Magic's P+poly.1a: the kit's generator draws the 0.5 um body with a
+  10 nm sliver of xhrpoly at the end of its head, and the generator's own cell fails alone. At
+  0.52 um it is clean, so the schematic and the layout now use l=0.52. The body grows by 4 %,
+  about 1 % of the resistor with its heads. The loop moved by less than 0.01 deg (schematic, tt
+  and ss_m40C_1v70_rc_low, l=0.5 against 0.52).
+- With the Miller capacitors moved from above the rows to the edges beside rows 7 and 8, the
+  top-plate columns ended 0.4 um under the plates, which failed capm.11 (1.34 um from the MIM
+  to other met3, Magic) and capm.2b_a (1.2 um from a bottom plate to other met3, KLayout). The
+  plates now start 2.3 um above the top-plate column's highest track, other columns keep
+  1.6 um from the plates, and a top-plate column keeps 2 um from its bottom-plate column.
+
+The first cut (commit 9f308da, capacitors above the rows, 14503 um²) lost 2.4 deg of
+cm_pm_deg at the crossing corner against the schematic (48.97 against 51.34 deg), and the
+capacitor move (25fb95e, 12425 um²) another 0.4 deg (48.55 deg). The cause was found by
+deleting the extracted capacitors of one group of nets at a time from the netlist of that run
+and rerunning its deck at ss_m40C_1v70_rc_low (scratch ngspice runs of the run.sp that
+`signoff sim` wrote, without mismatch):
+
+| Capacitors deleted | pm_deg | cm_pm_deg |
+|---|---|---|
+| none (25fb95e) | 62.79 | 48.55 |
+| tail, rtail | 63.37 | 50.70 |
+| CMS | 63.00 | 49.73 |
+| vslow | 63.23 | 49.29 |
+| vcmfb | 63.24 | 49.65 |
+| foldp, foldn | 66.67 | 48.69 |
+| cmd, cmra, cmrb | 63.24 | 48.67 |
+| sp, sn | 62.98 | 48.12 |
+| cmsa, cmsb | 62.98 | 48.41 |
+| INP, INN | 62.77 | 48.45 |
+
+The tail nodes and CMS cost the most common-mode margin, and the fold nodes the most
+differential margin. The tail and the replica tail moved from two rows of 4 x 7/2 units at
+the bottom edge to one row of 2 x 14/2 units above the sinks, which halves the tail tracks
+and shortens their columns (tail 79 to 65 fF, rtail 46 to 39 fF), and the CMS column keeps
+2.4 um from the other rising columns (CMS to VCM 3.8 to 0.3 fF). That gave 48.94 deg at
+12083 um² (88b175c). Mirroring the differential pairs' columns then cost 0.17 deg (48.77 deg,
+0a083dc), and placing XCcn as the mirror image of XCcp gave it back (48.94 deg, 36c229b).
+
+Two further attempts were measured and dropped:
+
+- Fold nodes and x1p, x1n on their own track levels with an empty level either side: pm_deg
+  +0.7 deg and cm_pm_deg unchanged at the crossing corner, for 13 % more area.
+- The same for tail, rtail, vcmfb and vslow (one empty level between them): cm_pm_deg +0.04 deg
+  for 7 % more area. The empty levels took only 4 to 11 fF off each net, so most of their
+  wiring is not between tracks.
+
 ## Open points
 
 - `make mc` on the spread mend gives a mean + 3 sigma of 8.5 mV at ss and 7.8 mV at tt
   over 100 seeds (`doc/mc/summary.md`), so the spread is no longer an open point.
 - The part of the output common-mode error that changes with code has a sigma of about 1.6 mV
   between codes 0 and 255, and its source has not been traced.
+- The drawn core gives 48.9 deg of cm_pm_deg at ss_m40C_1v70_rc_low in `tb/loop.sp` (2.4 deg
+  below its schematic) and 53.3 deg in the whole-DAC loop bench. The level above adds the CMS
+  route from leed_ota_sense, which costs about 0.1 deg a femtofarad.
+- The tracks come from the left-edge packer, so only the devices, the capacitors and the
+  columns of the two halves are mirror images.
+- The input quad is a single row with one centroid, not a two-dimensional cross-coupled quad.
+- The extraction counts 31 fF between x1p and zp (x1n and zn) for the met4 over each MIM's
+  plate, which may count the top plate twice.
+- The drawn core has not been run with mismatch (`make mc` and the static bench's seeds).
