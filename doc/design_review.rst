@@ -6,7 +6,7 @@ below gives the failing case that the review worked through, its severity, what 
 it and the test or run that covers it now. Runs named ``signoff run`` are the whole sign-off
 in CI (``make test``), which runs every bench at the three corners with every analog leaf as
 Magic extracts it, now the OTA core, its sense network and the feedback network too. Figures
-quoted here come from the CI run of commit f932c7b unless another run is named beside them.
+quoted here come from the CI run of commit d08edfa unless another run is named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ they are marked W12 to W15 here.
        ``wake_up_common_mode`` at every corner (wakeup bench), which starts from the pin at its
        source's compliance: 7.07 µs at worst, at ss and TRIM 0. The CI run of af2dcda missed
        ``iref_switch``, because its patch changed only the bias schematic. The patch now makes
-       the same slip in the drawn bias (``doc/notes/faults.md``), and the CI run of f932c7b
+       the same slip in the drawn bias (``doc/notes/faults.md``), and the CI run of d08edfa
        caught it with 10.09 µA at tt.
    * - W13
      - LVS of the whole macro with the logic from the Yosys netlist. The stock flow adds clock

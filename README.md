@@ -42,7 +42,7 @@ voltage, and a 5-bit trim sets the full scale.
 
 ## Results
 
-The whole-DAC figures below come from the CI run of commit f932c7b on 2026-12-24 (`.ci/run`,
+The whole-DAC figures below come from the CI run of commit d08edfa on 2026-12-24 (`.ci/run`,
 which calls `make test` and so `signoff run` on every configuration), unless a row names another
 run. Every whole-DAC bench simulates every analog leaf (leed_array, leed_bias, leed_sink,
 leed_ota_core, leed_ota_sense and leed_feedback) as Magic extracts it, capacitance only, with the
@@ -51,14 +51,18 @@ mismatch give the range over the two fixed seeds. That run ended SIGNOFF PASS fo
 `signoff/leed.toml` (28 of 28 rows, and the faults `miller_capacitor`, `decoder_threshold` and
 `iref_switch` caught at −5.7° to −14.9°, 124 mismatches and 10.09 µA), `signoff/leed_array.toml`
 (with `two_lsb_cell` caught at |DNL| 1.10 to 1.15 LSB), `signoff/leed_bias.toml`,
-`signoff/leed_sink.toml` and `signoff/leed_tia.toml` (with `feedback_crossed` caught by LVS). It took 73.4 minutes on 8 cores and 256 CPU minutes, with nothing else running, against the aim of
-30 minutes (`ci_time` in `signoff/pending`). `make test` runs at most as many simulations at
-once as the machine has cores, so on a 2-core machine the CPU minutes come to about 130
-minutes of wall time, over the 120 minutes that such a machine allows, which was not run here.
-The run of d2a154a, with the TIA on the schematic, took 58.6 minutes and 203 CPU minutes. The
-drawn TIA's parasitics slow every whole-DAC deck (the static runs took 5 to 6 minutes against
-3.5), and its own configuration adds about 4 minutes. What is still open stands in `signoff/pending`,
-which signoff does not judge.
+`signoff/leed_sink.toml` and `signoff/leed_tia.toml` (with `feedback_crossed` caught by LVS).
+It took 52.6 minutes on 8 cores and 189 CPU minutes, with nothing else running, against the aim
+of 30 minutes (`ci_time` in `signoff/pending`). An earlier run in this issue's working history
+(f932c7b, recommitted as b2a2eb9 and d08edfa with the same circuits, layouts and benches, and a
+tb/loop.sp edit that changes no figure) gave the same figures and took 73.4 minutes and 256 CPU
+minutes; the cause of that spread was not traced. `make test` runs at most as many simulations
+at once as the machine has cores, so on a 2-core machine the 189 CPU minutes come to about 95
+minutes of wall time, under the 120 minutes that such a machine allows; a 2-core run was not
+made. The run of d2a154a, with the TIA on the schematic, took 58.6 minutes and 203 CPU minutes.
+In the run of f932c7b the static runs took 5 to 6 minutes each against 3.5 on d2a154a, from the
+drawn TIA's parasitics, and the TIA's own configuration adds about 4 minutes. What is still open
+stands in `signoff/pending`, which signoff does not judge.
 
 | Row | Limit | tt 27 °C 1.8 V | ss −40 °C 1.7 V | ff 125 °C 1.9 V |
 |---|---|---|---|---|
@@ -137,7 +141,7 @@ Cf moved out of leed_tia into leed_feedback as four segments a side, the sense r
 eight segments a side, Rdeg grew from L=0.5 to 0.52 for the kit generator's rules, and the loop
 deck takes the shared wire loads. The rows that moved by more than their last printed digit:
 
-| Row | af2dcda, tt / ss / ff | f932c7b, tt / ss / ff | Cause of the change |
+| Row | af2dcda, tt / ss / ff | d08edfa, tt / ss / ff | Cause of the change |
 |---|---|---|---|
 | phase margin (°) | 72.7 / 80.6 / 64.4 | 71.9 / 79.3 / 63.8 | the extracted fold nodes, about 58 fF each |
 | common-mode phase margin (°) | 64.1 / 64.7 / 60.4 | 62.0 / 62.0 / 58.6 | the tail, CMS, vcmfb and vslow wiring of the drawn core |
@@ -223,8 +227,8 @@ tt_27C_1v80 --samples 0`) gives an LSB of 8.30 mV at TRIM 16, VBP 0.650 V and 0.
 across each unit device. The powerup bench reads its outputs from 6.94 µs because the full scale needs
 up to 6.2 µs from the start of the supply ramp to settle within 0.5 LSB, as the table shows.
 
-Runs outside CI complete the picture, with every analog leaf drawn (d42c705, the design of
-f932c7b). The loop bench ran at the six crossings of `make crossings` with seeds 1 and 2, and
+Runs outside CI complete the picture, with every analog leaf drawn (d42c705, a commit of
+the working history recommitted as b2a2eb9, with its circuits and layouts). The loop bench ran at the six crossings of `make crossings` with seeds 1 and 2, and
 tran and powerup at the two crossings that threaten them most (R16 and R17 in
 `doc/notes/crossings.md`). The least margins are 61.8° differential at ss_125C_1v90_rc_low and
 53.2° common mode at ss_m40C_1v70_rc_low, settling is 66.5 ns at ff_125C_1v70_rc_high, and the

@@ -8,7 +8,7 @@ semi-magic knight tour, so a process gradient spreads across every code instead 
 along it. A fully differential transimpedance amplifier with 20 kΩ feedback turns the 51 µA full
 scale into the output voltage, and a 5-bit trim sets the full scale in production.
 
-All figures below come from the CI run of commit f932c7b on 2026-12-24 (`.ci/run`, which runs
+All figures below come from the CI run of commit d08edfa on 2026-12-24 (`.ci/run`, which runs
 `signoff run` on `signoff/leed.toml`) unless a row names another run. The source column says what
 made each one:
 
@@ -296,4 +296,4 @@ so that a linear or quadratic gradient along either row cancels between the side
 `doc/plots.py` makes the plots from a `signoff run` spec folder (`make plots`, which needs
 matplotlib), and `layout/plot.py` the pictures of the drawn blocks (`make doc/leed_array.png`, and
 `make doc/leed_tia.png` for the three TIA leaves). The plots above come from the CI run of commit
-f932c7b.
+d08edfa.

@@ -142,7 +142,9 @@ VBP diode inside the array.
 With the OTA core, its sense network and the feedback network drawn, every analog device of the
 whole-DAC benches is simulated as Magic extracts it. R16 reran the loop at the six crossings, and
 R17 tran and powerup at the two crossings that threaten them most, on d42c705 (the drawn leaves
-as merged, with the loop deck's phase taken modulo 360). The loop ran without mismatch and with
+as merged, with the loop deck's phase taken modulo 360). d42c705 belongs to a working history
+that was recommitted as b2a2eb9 and d08edfa and is no longer in the repository; its circuits,
+layouts and benches are those of b2a2eb9. The loop ran without mismatch and with
 seeds 1 and 2, and the table gives the least of the three. Every figure meets its limit unless it
 is marked missed.
 
