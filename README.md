@@ -64,6 +64,14 @@ In the run of f932c7b the static runs took 5 to 6 minutes each against 3.5 on d2
 drawn TIA's parasitics, and the TIA's own configuration adds about 4 minutes. What is still open
 stands in `signoff/pending`, which signoff does not judge.
 
+The drawing of the TIA was done on a working history whose commits did not reach the
+repository: it was recommitted whole as b2a2eb9 (circuits, layouts, configurations, benches)
+and d08edfa (notes and results). The notes still name the working commits on which their runs
+were made (f932c7b, d42c705, 58df0f2, ed1256b and 1455d96; 9f308da, 25fb95e, 88b175c, 0a083dc and
+36c229b of the OTA core; ca318ec, da1e5d9, d4ab709, 728a801 and 18aa617 of the sense network),
+and those names cannot be checked out here. The circuits and layouts of f932c7b and d42c705
+are those of b2a2eb9.
+
 | Row | Limit | tt 27 °C 1.8 V | ss −40 °C 1.7 V | ff 125 °C 1.9 V |
 |---|---|---|---|---|
 | function, code error (LSB) | ≤ 1 | 0.061 | 0.067 | 0.058 |
@@ -228,7 +236,8 @@ across each unit device. The powerup bench reads its outputs from 6.94 µs becau
 up to 6.2 µs from the start of the supply ramp to settle within 0.5 LSB, as the table shows.
 
 Runs outside CI complete the picture, with every analog leaf drawn (d42c705, a commit of
-the working history recommitted as b2a2eb9, with its circuits and layouts). The loop bench ran at the six crossings of `make crossings` with seeds 1 and 2, and
+the working history recommitted as b2a2eb9, with its circuits and layouts). The loop bench ran
+at the six crossings of `make crossings` with seeds 1 and 2, and
 tran and powerup at the two crossings that threaten them most (R16 and R17 in
 `doc/notes/crossings.md`). The least margins are 61.8° differential at ss_125C_1v90_rc_low and
 53.2° common mode at ss_m40C_1v70_rc_low, settling is 66.5 ns at ff_125C_1v70_rc_high, and the

@@ -153,7 +153,8 @@ mismatch.
 The limits are pm_deg ≥ 55 deg for tia_phase_margin and cm_pm_deg ≥ 45 deg for the whole DAC.
 The drawing costs 0.11 to 0.14 deg of differential margin and adds 0.18 to 0.24 deg of
 common-mode margin. With the single 229 um pieces of the earlier schematic (as on 372ae09), the
-same command at tt gave 71.52 and 61.67 deg, so the segmentation itself moves the schematic
+same command at tt on a commit of the working history (58df0f2, see the README) gave 71.52
+and 61.67 deg, so the segmentation itself moves the schematic
 figures by less than 0.25 deg.
 
 ### Whole DAC
