@@ -40,7 +40,7 @@ xfix_7 fixa refg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 
 * TRIM UNIT REFERENCE, 1.04 UA THROUGH A PFET TURN
 * The reference unit is 4 % wider than the others, which widens the trim span to about 1.59
-* so that it covers the untrimmed spread of every crossing with mismatch seeds 1 and 2.
+* so that it covers the untrimmed spread of every crossing without mismatch.
 xfdc fd iref_in fda VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfd_1 fda refg VSS VSS sky130_fd_pr__nfet_01v8 w=2.08 l=4 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
 xfp1 fd fd VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,7 +57,7 @@ xtr_7 tra trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.5
 * FIXED PART OF I_M, FIVE TRIM UNITS
 * Five trim units stay on, so I_M = 7 uA + (5 + code) x 1.04/7 uA. This centres the 5-bit range
 * on the spread of Rf, so the trim reaches 2.04 V from ff, 125 C with res high to ss, -40 C
-* with res low.
+* with res low, without mismatch.
 xtfc mi iref_in tfa VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xtf_1 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtf_2 tfa trg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58

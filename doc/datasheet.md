@@ -88,6 +88,12 @@ TRIM is 16 unless a row says otherwise.
 | logic testbench mismatches, unknown outputs after reset | | 0, 0 | | 0 | | RTL |
 | logic setup and hold slack, slow and fast corners, 5 % derate | | 76.3, 0.31 | | ≥ 0 | ns | routed |
 
+The code error takes each code 1 ns before the next rising CLK edge and judges it on the line
+through the ends of the same run's last code-0 and last code-255 periods, not against each code's
+operating point. The sequence is 0, 255 and 0, each held three periods, then 3, 4, 127, 128, 251
+and 252. The code-0 and code-255 periods still carry the slow tail of the full-scale steps, so the
+line takes up part of that tail.
+
 The tour-over-raster ratio misses its stretch limit of 0.25 at every corner. The tour's first
 cells all lie in the left half of the array, which holds the ratio near 0.30, as the plan's
 review had worked out by hand.
@@ -169,6 +175,10 @@ poly-referenced IREF: chosen trim code 13 at 27 C, residual at 27 C +0.265 %
 ```
 
 The chosen codes are 14 at tt, 9 at ss and 17 at ff, with residuals of +0.53, +0.69 and −0.11 %.
+
+The trim rows are simulated without mismatch. At ss, −40 °C and 1.7 V with low-corner resistors,
+a part whose mismatch lowers the full scale as the first of the two seeds does stays below the
+±1 % band at TRIM 31, so it fails the trimmed full-scale row.
 
 ![Full scale against trim code](plots/trim.png)
 

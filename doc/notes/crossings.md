@@ -299,8 +299,10 @@ Two changes were tried in scratch copies of `spice/leed_bias.spice`:
 | ff_125C_1v90_rc_high | +0.75 | −0.72, +0.57 | −22.56 | +21.38 | +28.72 |
 | ff_125C_1v70_rc_high | +0.41 | +0.24, +0.88 | −22.55 | +21.34 | +28.28 |
 
-The worst columns are over all three runs of a corner. Every trim row now holds at every corner
-and crossing, with and without mismatch. The larger step costs residual: the worst is +0.88 %
+The worst columns are over all three runs of a corner. On the design that R8 ran, before the
+bias and the TIA were drawn, every trim row held at every corner and crossing, with and without
+mismatch. The drawn core no longer trims every part at ss_m40C_1v70_rc_low under mismatch, as the
+datasheet's section "Production trim" says. The larger step costs residual: the worst is +0.88 %
 (ff_125C_1v70_rc_high, one of its seeds) against ±1 %, where the mended design's worst
 without mismatch was +0.58 %.
 

@@ -6,7 +6,7 @@ others, that a pfet_01v8_lvt turn mirrors into a diode of seven units of 1.04/7 
 bank takes 1, 2, 4, 8 and 16 of those units, each leg switched in its drain by its TRIM line,
 and five more are always on, so I_M = 7 uA + (5 + code) x 1.04/7 uA. The always-on units and the
 larger unit centre and widen the trim over the crossings of the passives with temperature,
-with mismatch (see `crossings.md`).
+without mismatch (see `crossings.md`).
 A cascoded pfet_01v8_lvt mirror of five units
 sums I_M and hands one fifth each to the sink diode (four units, VBN and VBNC) and to the IBP
 diode (five units). The IBP leg has eight of those units (0.32 I_M), and two more pull the VCASP
