@@ -298,7 +298,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the 
 | `leed/` | tour reader, array netlist generator, tour check of the drawn array, measurement, trim, the model and its bench, the logic testbench runner, mismatch statistics, the output common-mode spread study (`cm_spread`) and flow scripts |
 | `layout/` | Magic scripts that draw `leed_array`, `leed_bias`, `leed_sink`, `leed_ota_core`, `leed_ota_sense` and `leed_feedback`, their shared drawing helpers, and the script of their pictures |
 | `flow/` | Yosys synthesis script and its make rules, and the OpenROAD flow's configuration, SDC and hooks |
-| `signoff/` | `leed.limits.toml`, `leed_array.limits.toml`, `leed_bias.limits.toml`, `leed_sink.limits.toml` and `leed_tia.limits.toml` (the specification's limits), the locked limits of the macro still to be assembled (`leed_macro`), a configuration for the whole DAC and for each drawn block (`leed.toml`, `leed_array.toml`, `leed_bias.toml`, `leed_sink.toml`, `leed_tia.toml`), `pending`, and `crossings/` for `make crossings` |
+| `signoff/` | `leed.limits.toml`, `leed_array.limits.toml`, `leed_bias.limits.toml`, `leed_sink.limits.toml` and `leed_tia.limits.toml` (the specification's limits), the locked limits of the macro still to be assembled (`leed_macro`) and of the 10-bit member still to be built (`leed10`), a configuration for the whole DAC and for each drawn block (`leed.toml`, `leed_array.toml`, `leed_bias.toml`, `leed_sink.toml`, `leed_tia.toml`), `pending`, and `crossings/` for `make crossings` |
 | `tests/` | pytest and its cases |
 | `doc/` | `datasheet.md` with its plots in `plots/` (from `plots.py`), design notes, `design_review.rst`, the layout pictures of the drawn blocks and the mismatch statistics in `mc/` |
 
