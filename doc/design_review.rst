@@ -177,8 +177,8 @@ quoted here come from the CI run of commit d08edfa unless another run is named b
        at ff, 125 °C, 1.9 V with res high, which the wider step mends.
      - ``make crossings`` (``doc/notes/crossings.md``, runs R3, R6 and R8), outside CI. In R8,
        before the bias and TIA were drawn, every crossing trimmed to within −0.74 and +0.88 % with
-       two seeds. On the drawn core the first seed at ss, −40 °C with res low stays below −1 % at
-       TRIM 31.
+       two seeds. On the current design the first seed at ss, −40 °C with res low stays below −1 %
+       at TRIM 31.
    * - 19
      - Crossings ff, 125 °C, 1.7 V with res high and ss, −40 °C with res low: the untrimmed full
        scale spans a ratio of 1.51, wider than the 1.50 of the start-up window.

@@ -102,7 +102,7 @@ def settling(time, output, edge, end, band):
 
 
 def transient(time, output, clock, bits, threshold, start):
-    """err_lsb (each code at the end of its period, on the line through the ends of the last code-0 and code-255 periods) and settle_ns."""
+    """err_lsb (each code at its period's end, on the line through the last code-0 and code-255 periods) and settle_ns."""
     taken = periods(time, clock, bits, threshold, start)
     ends = {code: end for _, code, end in taken}
     if 0 not in ends or CODES - 1 not in ends:

@@ -301,9 +301,9 @@ Two changes were tried in scratch copies of `spice/leed_bias.spice`:
 
 The worst columns are over all three runs of a corner. On the design that R8 ran, before the
 bias and the TIA were drawn, every trim row held at every corner and crossing, with and without
-mismatch. The drawn core no longer trims every part at ss_m40C_1v70_rc_low under mismatch, as the
-datasheet's section "Production trim" says. The larger step costs residual: the worst is +0.88 %
-(ff_125C_1v70_rc_high, one of its seeds) against ±1 %, where the mended design's worst
+mismatch. The current design no longer trims every part at ss_m40C_1v70_rc_low under mismatch,
+as the datasheet's section "Production trim" says. The larger step costs residual: the worst is
++0.88 % (ff_125C_1v70_rc_high, one of its seeds) against ±1 %, where the mended design's worst
 without mismatch was +0.58 %.
 
 - R6: `signoff sim signoff/crossings/leed_crossings.toml trim --corner
